@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# Makefile                                  Todrik netlists, co-simulation, checks
+# ----------------------------------------------------------------------------
+
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
+XSCHEMRC        := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts)
+
+CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS  := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists cosim events channel check clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# ---------------------------------------------------------------- leaf cells
+# xschem wants a user folder even when it reads only the kit's rc file
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- search logic
+# vlnggen names its library after the first .v source, so the SystemVerilog
+# files are pulled in through one .v wrapper
+COSIM_SOURCES := rtl/trim_search_cosim.sv rtl/trim_search.sv
+
+cosim: build/cosim/trim_search.so
+
+build/cosim/trim_search.so: $(COSIM_SOURCES)
+	@rm -rf build/cosim && mkdir -p build/cosim
+	printf '`include "../../%s"\n' $(COSIM_SOURCES) > build/cosim/trim_search.v
+	cd build/cosim && ngspice -- $(NGSPICE_SCRIPTS)/vlnggen -sv \
+	    --top-module trim_search_cosim trim_search.v </dev/null >vlnggen.log 2>&1
+	@test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
+
+# ---------------------------------------------------------------- benches
+events: benches/channel_spad.spice
+
+benches/channel_spad.spice benches/channel_events.csv: benches/channel_events.py
+	python3 benches/channel_events.py
+
+channel: all
+	signoff sim signoff/todrik.toml channel --corner typical
+
+# ---------------------------------------------------------------- checks
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: all
+	python3 -m pytest -q tests
+	@echo "---------------------------------------- signoff/pending"
+	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=$$?; done; exit $$status
+
+clean:
+	rm -rf build

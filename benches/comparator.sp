@@ -1,0 +1,250 @@
+* comparator.sp  calibration comparator trip error, kick and supply current
+* ----------------------------------------------------------------------------
+* comparator.sp              comparator trip error, kick and supply current
+* ----------------------------------------------------------------------------
+
+.param istep = 0.762u
+.param vstep = 0.192
+
+* ---------------------------------------------------------------- supplies
+vdd18  vdd18  0 {vdd}
+vdd33  vdd33  0 {vdd33}
+vdd18c vdd18c 0 {vdd}
+vdd33c vdd33c 0 {vdd33}
+vss    vss    0 0
+
+* comparator bias, on with en
+iib vdd18c ib pwl(0 0 5n 0 5.1n 2u 950n 2u 950.1n 0)
+
+* target 192 mV under the rail
+vtgt tgt_src 0 {vdd33-vstep}
+rtgt tgt_src vtarget 1k
+
+* ---------------------------------------------------------------- sequence
+* en rises 120 ns ahead of the trial, because the auto-zero loop slews its
+* inputs from the bin level to about 1.8 V on the tail current alone.  One
+* 40-cycle trial of 20 ns cycles then runs from 120 ns: reset to 180 ns,
+* auto-zero to 200 ns, injects in cycles 5 to 36, strobe at 900 ns, decision at
+* 920 ns.  Both bins are reset again and en falls, then four counting steps.
+vrst_src    rst_src    0 pwl(0 {vdd} 180n {vdd} 180.1n 0 930n 0 930.1n {vdd} 980n {vdd} 980.1n 0)
+vaz_src     az_src     0 pwl(0 0 10n 0 10.1n {vdd} 200n {vdd} 200.1n 0)
+vstrobe_src strobe_src 0 pwl(0 0 900n 0 900.1n {vdd} 920n {vdd} 920.1n 0)
+ven_src     en_src     0 pwl(0 0 5n 0 5.1n {vdd} 950n {vdd} 950.1n 0)
+rrst    rst_src    rst_in    1k
+raz     az_src     az_in     1k
+rstrobe strobe_src strobe_in 1k
+ren     en_src     en_in     1k
+xlrst    rst_in    rst    rstb    vdd18 vdd33 vss level_up
+xlaz     az_in     az     azb     vdd18 vdd33 vss level_up
+xlstrobe strobe_in strobe strobeb vdd18 vdd33 vss level_up
+xlen     en_in     en     enb     vdd18 vdd33 vss level_up
+
+* ---------------------------------------------------------------- bins
+* counter stand-ins: Cint, the reset device and a switched discharge current
+xcint  vbin      vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
+xcintl vbin_late vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
+xm0  vbin      rstb vdd33 vdd33 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm0l vbin_late rstb vdd33 vdd33 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* 32 calibration steps: a 2 ns pulse each cycle, cancelled after the last
+istep1 vbin 0 pulse(0 {istep} 221.5n 100p 100p 1.9n 20n)
+istep2 0 vbin pulse(0 {istep} 861.5n 100p 100p 1.9n 20n)
+
+* four counting steps on both bins with en low
+istep3 vbin 0 pulse(0 {istep} 1001.5n 100p 100p 1.9n 20n)
+istep4 0 vbin pulse(0 {istep} 1081.5n 100p 100p 1.9n 20n)
+istep5 vbin_late 0 pulse(0 {istep} 1001.5n 100p 100p 1.9n 20n)
+istep6 0 vbin_late pulse(0 {istep} 1081.5n 100p 100p 1.9n 20n)
+
+* ---------------------------------------------------------------- comparator
+xdut vbin vbin_late vtarget az azb strobe strobeb en enb ib dec vdd33c vdd18c vss comparator
+cdec dec 0 5f
+
+.control
+save v(vbin) v(vbin_late) v(dec) v(vdd18) v(vdd33) i(vdd33c) i(vdd18c)
+
+* ---------------------------------------------------------------- full trial
+tran 0.5n 1600n
+meas tran half18     find v(vdd18) at=1n
+let thr = half18/2
+set thr = $&thr
+meas tran rail       find v(vdd33) at=1n
+* The fall is counted from the stored level just before az falls.  The target
+* step on m saturates the preamplifier, and its tail and Miller coupling move
+* the bin by about 1 mV, but that returns once the pair balances at the trip.
+meas tran fall_start find v(vbin) at=199.9n
+meas tran fall_end   find v(vbin) at=899.5n
+let fall_first = 1000*(fall_start - fall_end)
+echo "fall_first_mv = $&fall_first"
+set fall_first = $&fall_first
+
+* kicks on the floating bin, 2 ns after each edge
+meas tran az_0 find v(vbin) at=199.9n
+meas tran az_1 find v(vbin) at=202.5n
+meas tran st_0 find v(vbin) at=899.9n
+meas tran st_1 find v(vbin) at=902.5n
+meas tran sf_0 find v(vbin) at=919.9n
+meas tran sf_1 find v(vbin) at=922.5n
+let kick_az_target = 1000*abs(az_1 - az_0)
+let kick_strobe    = 1000*max(abs(st_1 - st_0), abs(sf_1 - sf_0))
+set kick_strobe = $&kick_strobe
+echo "kick_az_target_mv = $&kick_az_target"
+echo "kick_strobe_mv = $&kick_strobe"
+
+* en switches only while the reset holds the bin
+meas tran en_on_0  find v(vbin) at=4.9n
+meas tran en_on_1  find v(vbin) at=7.5n
+meas tran en_off_0 find v(vbin) at=949.9n
+meas tran en_off_1 find v(vbin) at=952.5n
+let kick_en_mv = 1000*max(abs(en_on_1 - en_on_0), abs(en_off_1 - en_off_0))
+let pedestal_mv = 1000*(az_0 - rail)
+echo "kick_en_held_mv = $&kick_en_mv"
+echo "pedestal_mv = $&pedestal_mv"
+
+* supply current, bias included
+meas tran cal33 avg i(vdd33c) from=500n to=800n
+meas tran cal18 avg i(vdd18c) from=500n to=800n
+meas tran off33 avg i(vdd33c) from=1500n to=1600n
+meas tran off18 avg i(vdd18c) from=1500n to=1600n
+let i_cal_ua = 1e6*(abs(cal33) + abs(cal18))
+let i_off_na = 1e9*(abs(off33) + abs(off18))
+echo "i_cal_ua = $&i_cal_ua"
+echo "i_off_na = $&i_off_na"
+
+* counting load against calibration load, and late bin against early bin
+meas tran c0 find v(vbin) at=999n
+meas tran c4 find v(vbin) at=1079n
+meas tran l0 find v(vbin_late) at=999n
+meas tran l4 find v(vbin_late) at=1079n
+let count_step = (c0 - c4)/4
+let late_step  = (l0 - l4)/4
+let cal_step   = (fall_start - fall_end)/32
+let count_cal_pct  = 100*(count_step/cal_step - 1)
+let late_early_pct = 100*(late_step/count_step - 1)
+echo "count_cal_pct = $&count_cal_pct"
+echo "late_early_pct = $&late_early_pct"
+
+* ---------------------------------------------------------------- switch kick
+* With no target step the pair stays balanced, so the bin keeps only the
+* charge of the auto-zero switches.  That kick is not seen by the comparator,
+* which measures from the stored level, but it is an error of the counted
+* steps, so it is added to the trip error below.
+alterparam vstep = 0
+alterparam istep = 0
+reset
+tran 0.5n 300n
+meas tran k0 find v(vbin) at=199.9n
+meas tran k1 find v(vbin) at=202.5n
+meas tran k2 find v(vbin) at=290n
+let kick_az = 1000*(k1 - k0)
+let kick_kept = 1000*(k2 - k0)
+let kick_mv = max(abs(kick_az), $kick_strobe)
+set kick_kept = $&kick_kept
+echo "kick_az_mv = $&kick_az"
+echo "kick_kept_mv = $&kick_kept"
+echo "kick_mv = $&kick_mv"
+alterparam vstep = 0.192
+
+* ---------------------------------------------------------------- trip search
+* The fall is linear in the step current, so the bracket is set around the
+* current that gives 192 mV and then halved five times on the decision.  Every
+* tran opens a new plot, so results are carried in variables.
+* 0.762e-6 is the istep of the first trial
+let i192 = 0.762e-6*192/$fall_first
+set i192 = $&i192
+
+let i_try = 0.98*$i192
+set itry = $&i_try
+alterparam istep = $itry
+reset
+tran 0.5n 930n
+meas tran f0 find v(vbin) at=199.9n
+meas tran f1 find v(vbin) at=899.5n
+meas tran dv find v(dec) at=920n
+let fall_try = 1000*(f0 - f1)
+let dec_try = dv gt $thr
+set i_lo = $itry
+set fall_lo = $&fall_try
+set dec_lo = $&dec_try
+
+let i_try = 1.02*$i192
+set itry = $&i_try
+alterparam istep = $itry
+reset
+tran 0.5n 930n
+meas tran f0 find v(vbin) at=199.9n
+meas tran f1 find v(vbin) at=899.5n
+meas tran dv find v(dec) at=920n
+let fall_try = 1000*(f0 - f1)
+let dec_try = dv gt $thr
+set i_hi = $itry
+set fall_hi = $&fall_try
+set dec_hi = $&dec_try
+
+* widen once if the trip lies outside 2 %
+if $dec_lo = 1
+  set i_hi = $i_lo
+  set fall_hi = $fall_lo
+  set dec_hi = 1
+  let i_try = 0.9*$i192
+  set itry = $&i_try
+  alterparam istep = $itry
+  reset
+  tran 0.5n 930n
+  meas tran f0 find v(vbin) at=199.9n
+  meas tran f1 find v(vbin) at=899.5n
+  meas tran dv find v(dec) at=920n
+  let fall_try = 1000*(f0 - f1)
+  let dec_try = dv gt $thr
+  set i_lo = $itry
+  set fall_lo = $&fall_try
+  set dec_lo = $&dec_try
+end
+if $dec_hi = 0
+  set i_lo = $i_hi
+  set fall_lo = $fall_hi
+  set dec_lo = 0
+  let i_try = 1.1*$i192
+  set itry = $&i_try
+  alterparam istep = $itry
+  reset
+  tran 0.5n 930n
+  meas tran f0 find v(vbin) at=199.9n
+  meas tran f1 find v(vbin) at=899.5n
+  meas tran dv find v(dec) at=920n
+  let fall_try = 1000*(f0 - f1)
+  let dec_try = dv gt $thr
+  set i_hi = $itry
+  set fall_hi = $&fall_try
+  set dec_hi = $&dec_try
+end
+echo "bracket_low_mv = $fall_lo"
+echo "bracket_high_mv = $fall_hi"
+
+if ($dec_lo = 0) & ($dec_hi = 1)
+  repeat 5
+    let i_try = ($i_lo + $i_hi)/2
+    set itry = $&i_try
+    alterparam istep = $itry
+    reset
+    tran 0.5n 930n
+    meas tran f0 find v(vbin) at=199.9n
+    meas tran f1 find v(vbin) at=899.5n
+    meas tran dv find v(dec) at=920n
+    let fall_try = 1000*(f0 - f1)
+    let dec_try = dv gt $thr
+    if dec_try = 1
+      set i_hi = $itry
+      set fall_hi = $&fall_try
+    else
+      set i_lo = $itry
+      set fall_lo = $&fall_try
+    end
+  end
+  let trip_error_mv = ($fall_lo + $fall_hi)/2 - 192 + $kick_kept
+  echo "trip_error_mv = $&trip_error_mv"
+else
+  echo "no trip within 10 % of 192 mV"
+end
+.endc
+.end

@@ -1,0 +1,109 @@
+# ----------------------------------------------------------------------------
+# test_channel_post.py                  known answers for the channel post script
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from todrik import channel_post
+
+STEP = 6.0e-3
+
+
+def synthetic(events, steps=None, swap=False, record_end=None):
+    """Bins that fall by one step 2 ns after each event of its kind."""
+    end = record_end or events[-1][0] + 100.0
+    time = np.arange(0.0, end, 1.0)
+    early = np.full_like(time, 3.3)
+    late = np.full_like(time, 3.3)
+    for index, (at, kind) in enumerate(events):
+        size = STEP if steps is None else steps[index]
+        after = time >= at + 2.0
+        to_early = kind in ("early", "frame2", "crossing")
+        if swap:
+            to_early = not to_early
+        if kind in ("blocked", "calibration"):
+            continue
+        if to_early:
+            early[after] -= size
+        else:
+            late[after] -= size
+    return time, early, late
+
+
+def schedule(early=64, late=8, crossing=2, blocked=3):
+    events, time = [], 100.0
+    for kind, count in (("early", early), ("late", late),
+                        ("crossing", crossing), ("blocked", blocked)):
+        for _ in range(count):
+            events.append((time, kind))
+            time += 40.0
+    return events
+
+
+def test_known_step_and_no_errors():
+    events = schedule()
+    figures, errors = channel_post.measure(events, *synthetic(events))
+    assert figures["step_mv"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["bin_errors"] == 0
+    assert errors == []
+
+
+def test_dnl_of_one_long_step_in_either_place():
+    events = schedule()
+    for place in (3, 60):
+        steps = [STEP] * len(events)
+        steps[place] = 1.3 * STEP
+        figures, _ = channel_post.measure(events, *synthetic(events, steps))
+        mean = (63 + 1.3) / 64
+        assert figures["dnl_lsb"] == pytest.approx(1.3 / mean - 1.0, rel=1e-6)
+        assert figures["step_mv"] == pytest.approx(6.0 * mean, rel=1e-6)
+
+
+def test_double_step_is_an_error():
+    events = schedule()
+    steps = [STEP] * len(events)
+    steps[66] = 2.0 * STEP
+    figures, errors = channel_post.measure(events, *synthetic(events, steps))
+    assert figures["bin_errors"] == 1
+    assert errors[0][1] == "late"
+
+
+def test_swapped_bins_are_errors():
+    events = schedule(early=64, late=8, crossing=0, blocked=0)
+    time, early, late = synthetic(events)
+    # the early bin then stays still through the 64 early counts
+    with pytest.raises(channel_post.MeasurementError):
+        channel_post.measure(events, time, late, early)
+
+
+def test_blocked_event_that_counts_is_an_error():
+    events = schedule()
+    time, early, late = synthetic(events)
+    at = [t for t, kind in events if kind == "blocked"][1]
+    early[time >= at + 2.0] -= STEP
+    figures, errors = channel_post.measure(events, time, early, late)
+    assert figures["bin_errors"] == 1
+    assert errors[0][1] == "blocked"
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    with pytest.raises(OSError):
+        channel_post.read_bins(tmp_path / "bins.txt")
+    garbled = tmp_path / "bins.txt"
+    garbled.write_text("0 3.3 0\nnot numbers at all\n")
+    with pytest.raises(channel_post.MeasurementError):
+        channel_post.read_bins(garbled)
+    schedule_file = tmp_path / "events.csv"
+    schedule_file.write_text("when,what\n1,early\n")
+    with pytest.raises(channel_post.MeasurementError):
+        channel_post.read_events(schedule_file)
+    assert channel_post.main(["post", str(tmp_path), str(schedule_file)]) == 1
+
+
+def test_event_outside_record_fails():
+    events = schedule()
+    time, early, late = synthetic(events, record_end=events[-1][0])
+    with pytest.raises(channel_post.MeasurementError):
+        channel_post.measure(events, time, early, late)
