@@ -220,3 +220,51 @@ slow_cold into 100 fF.
 The disabled receiver drew 95 nA at fast_hot through off 2/0.15 PMOS
 devices.  A NOR with the enable and an L = 0.35 output PMOS bring it to
 7.3 nA with a delay of 1.78 ns.
+
+4.6 Replica gain under one
+--------------------------
+
+The replica follower's source moves by only 0.76 of its gate because of
+its body effect, so the first string gave a code step of 0.96 % and an
+upward span of 29 %.  The string ratios were derived again with that gain.
+
+4.7 Phase margin read from the closed loop
+------------------------------------------
+
+With the feedback wired inside the buffer, the first testbench took the
+loop gain from the closed-loop response, which read 90 degrees because the
+inverting input also reaches the output directly.  The inverting input is
+now a port of its own, tied to the output in the Vs path, and the
+testbench breaks the loop there with 1 GH and 1 F (1 H loaded the output
+at 1 kHz).  The margin is 80 degrees at typical.
+
+6. Channel testbenches
+======================
+
+6.1 Channel run too slow
+------------------------
+
+The first channel run did not finish in 20 minutes.  Once XSPICE devices
+are present ngspice lowers trtol from 7 to 1, and the 300 ns reset window
+took 1727 timepoints.  The channel deck sets xtrtol to 7 and reltol to
+3e-3, which take the same window in 627 timepoints; the looser reltol moved
+the counter testbench's step by 0.03 %.  The DAC's switch tree is still
+about 40 % of the time of every timepoint.
+
+6.2 Comparison read as a redirect
+---------------------------------
+
+A channel run of 21 minutes was lost because ``>`` in an ngspice control
+line is output redirection, so the code figure could not be formed.  The
+control sections compare with ``gt``, and the channel's control section is
+first run on a stand-in circuit with the same inner nets.
+
+6.3 Trim sweep too slow
+-----------------------
+
+Stepping all 64 codes through the photon path in one transient took over
+25 minutes.  The trim testbench now sweeps Vs over every code at DC and
+simulates the step in transient at codes 0, 32 and 63 only.  The other
+codes are placed on the line through their neighbours by their Vs, and the
+middle code's departure from the end codes' line is printed as
+``curvature_pct`` (-0.2 to -3.0 % over the corners).
