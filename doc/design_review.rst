@@ -37,8 +37,8 @@ is that of the failing case as found: serious means a binding row fails.
        StrongARM; the late bin carries the same network, parked alike.
      - Comparator testbench (250 fF MIM in place of the bin): trip error
        +0.18, -0.04 and +0.69 mV, kick 0.10, 0.10 and 0.17 mV at typical,
-       slow_cold and fast_hot, met.  Offset over 30 samples: 3 sigma about
-       2.0 mV, not met.  channel.step_mv 5.72 mV at typical, not met
+       slow_cold and fast_hot, met.  Offset over 30 samples: |mean| + 3 sigma
+       2.4 mV (sigma 0.66 mV), not met.  channel.step_mv 5.72 mV at typical, not met
        (section 3 of the design notes and the pending list).
    * - R2
      - The untrimmed step moves over corners by more than a 6-bit trim
@@ -161,33 +161,43 @@ The cases, their status and the run that shows each are listed below.
 =======
 
 Every figure above was made on the schematic (every leaf block as
-transistors, no extraction) by the commands below, run once each on the
-sources of this revision.  CPU times are for one ngspice thread.
+transistors, no layout extracted yet) by ``signoff run
+signoff/todrik.toml``, the check that ``.ci/run`` makes, on this revision.
+That run took 28 minutes on 8 cores and 201 CPU-minutes.  The CPU time of
+one run of each testbench, each with one ngspice thread, is listed below
+from ``signoff sim`` runs of the same sources.
 
 .. list-table::
    :header-rows: 1
-   :widths: 45 20 35
+   :widths: 30 30 40
 
-   * - Command
-     - Corners
-     - CPU time
-   * - ``signoff sim signoff/todrik.toml channel --corner C``
-     - typical, slow_cold, fast_hot
-     - 16 min at typical, about 20 min at each extreme with other runs
-       sharing the machine
-   * - ``signoff sim signoff/todrik.toml trim --corner C``
-     - all three
-     - 2 min each
-   * - ``signoff sim signoff/todrik.toml matching --corner typical``
-     - 30 mismatch samples
-     - about 100 s a sample
-   * - ``signoff sim signoff/todrik.toml counter --corner C``
-     - all three
-     - 11 s each
-   * - ``signoff sim signoff/todrik.toml comparator --corner C``
-     - all three, and 30 samples at typical
-     - 56 s a run
-   * - ``signoff sim signoff/todrik.toml vs_buffer --corner C``
-     - all three
-     - 57 to 61 s each
-
+   * - Testbench
+     - Runs in the check
+     - CPU time a run
+   * - channel
+     - three corners
+     - 16 min at typical alone, about 20 min with the machine shared
+   * - matching
+     - 30 samples
+     - about 100 s
+   * - boundary
+     - 30 samples
+     - about 38 s
+   * - comparator
+     - three corners and 30 samples
+     - about 56 s
+   * - trim
+     - three corners
+     - about 2 min
+   * - vs_buffer
+     - three corners
+     - about 1 min
+   * - crossing
+     - three corners
+     - 42 s alone, 2 min shared
+   * - droop, energy
+     - one corner each
+     - 31 s, 3.4 min shared
+   * - counter, follower, receiver, level_up, bias
+     - three corners
+     - 2.5 to 11 s

@@ -31,8 +31,8 @@ level_up: bin resets, autozero, strobe and comparator enable into the 3.3 V doma
 ## 2. Results
 
 The figures below are from the schematic (every leaf block as transistors,
-no layout extracted yet), made by `signoff sim signoff/todrik.toml BENCH
---corner CORNER` on this revision. Rows marked pending stand in
+no layout extracted yet), made by `signoff run signoff/todrik.toml` on this
+revision, the check that CI makes. Rows marked pending stand in
 `signoff/pending` with the reason.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
@@ -56,7 +56,28 @@ no layout extracted yet), made by `signoff sim signoff/todrik.toml BENCH
 The model, logic and flow rows, and the drawn latch, counters and
 followers, are not built yet and stand in `signoff/pending`.
 
-## 3. Use
+## 3. Waveforms
+
+The first calibration trial at typical is shown below: the early bin is
+released while the comparator is auto-zeroed, falls by 32 steps at code 32,
+and the strobe decides that it fell by less than 192 mV. The data come from
+the channel testbench stopped at 1.3 us with the comparator's nodes written
+out.
+
+![First calibration trial](doc/waveforms/calibration_trial.png)
+
+The crossing testbench steps avalanches by 25 ps across the PHI falling
+crossing. The two events on either side of the bin boundary are shown
+below: each moves exactly one bin by a full step, and the select starts
+only after the latch has resolved.
+
+![Events at the crossing](doc/waveforms/crossing_events.png)
+
+Both plots are written by `doc/waveforms/plot_waveforms.py` (which needs
+matplotlib, not used by the checks) from those
+runs' data files.
+
+## 4. Use
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its
 `vlnggen` script, Verilator, xschem, Python 3 with NumPy, and the sign-off
@@ -75,7 +96,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 `.ci/run` installs the Python packages of `requirements.txt` and calls
 `make check`.
 
-## 4. Files
+## 5. Files
 
 | Path | Contents |
 |---|---|
