@@ -11,7 +11,7 @@ NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim events channel check clean
+.PHONY: all netlists cosim events channel waveforms check clean
 
 all: netlists cosim
 
@@ -48,6 +48,18 @@ benches/channel_spad.spice benches/channel_events.csv: benches/channel_events.py
 
 channel: all
 	signoff sim signoff/todrik.toml channel --corner typical
+
+# The documentation's waveform plots, from two testbenches with more nodes
+# saved (needs matplotlib)
+WAVE_RUNS := build/signoff/waveforms.sim
+
+waveforms: all
+	python3 doc/waveforms/plot_waveforms.py decks
+	signoff sim doc/waveforms/waveforms.toml trial_waves --corner typical
+	signoff sim doc/waveforms/waveforms.toml crossing_waves --corner typical
+	python3 doc/waveforms/plot_waveforms.py \
+	    $(WAVE_RUNS).trial_waves/spec/trial_waves/typical/trial.txt \
+	    $(WAVE_RUNS).crossing_waves/spec/crossing_waves/typical/waves.txt
 
 # ---------------------------------------------------------------- checks
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

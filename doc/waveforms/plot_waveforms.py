@@ -4,13 +4,15 @@
 # ----------------------------------------------------------------------------
 """Writes calibration_trial.png and crossing_events.png beside this script.
 
-Usage: python3 doc/waveforms/plot_waveforms.py TRIAL_TXT CROSSING_TXT
+Usage, from the project root (make waveforms runs both steps):
+  python3 doc/waveforms/plot_waveforms.py decks
+  python3 doc/waveforms/plot_waveforms.py TRIAL_TXT CROSSING_TXT
 
-TRIAL_TXT is the wrdata of the channel testbench stopped at 1.3 us with
-the bin, the comparator's coupling nodes, the reference node, vtarget,
-the decision, autozero, strobe, Vs and the preamplifier outputs.
-CROSSING_TXT is the wrdata of the crossing testbench with PHI, PHIB, the
-SPAD anode, event, both selects, discharge and both bins.
+The first form writes build/waveforms/trial_waves.sp, the channel testbench
+stopped at 1.3 us with the comparator's nodes written out, and
+build/waveforms/crossing_waves.sp, the crossing testbench with its clocks,
+event, selects, discharge and bins written out.  The second form plots the
+files that those two decks write.
 """
 
 import os
@@ -97,7 +99,38 @@ def crossing_events(path):
     figure.savefig(os.path.join(HERE, "crossing_events.png"), dpi=90)
 
 
+def write_decks(folder="build/waveforms"):
+    os.makedirs(folder, exist_ok=True)
+
+    channel = open("benches/channel.sp").read()
+    start, end = channel.index(".control"), channel.index(".endc")
+    nodes = " ".join(["v(xdut.vcap_early)", "v(xdut.xcomp.p)", "v(xdut.xcomp.m)",
+                      "v(xdut.xcomp.ref)", "v(vtarget)", "v(xdut.decision)",
+                      "v(xdut.autozero)", "v(xdut.strobe)", "v(xdut.vs)",
+                      "v(xdut.xcomp.d1)", "v(xdut.xcomp.d2)"])
+    control = f".control\nsave {nodes}\nrun\nwrdata trial.txt {nodes}\necho \"trial_written = 1\"\n"
+    trial = channel[:start] + control + channel[end:]
+    trial = trial.replace(".tran 1n {stop_time}", ".tran 1n 1.3u")
+    with open(os.path.join(folder, "trial_waves.sp"), "w") as handle:
+        handle.write(trial)
+
+    crossing = open("benches/crossing.sp").read()
+    nodes = ("v(phi) v(phib) v(spad) v(xphoton.event) v(xphoton.sel_early) "
+             "v(xphoton.sel_late) v(xphoton.discharge) v(bin_early) v(bin_late)")
+    saved = "save v(fire) v(xphoton.event) v(bin_early) v(bin_late)"
+    rail = "meas tran rail find v(vdd18) at=1n"
+    if saved not in crossing or rail not in crossing:
+        raise SystemExit("benches/crossing.sp no longer has the lines this script extends")
+    crossing = crossing.replace(saved, saved + " v(phi) v(phib) v(spad) v(xphoton.discharge)")
+    crossing = crossing.replace(rail, f"wrdata waves.txt {nodes}\n{rail}", 1)
+    with open(os.path.join(folder, "crossing_waves.sp"), "w") as handle:
+        handle.write(crossing)
+
+
 def main(argv):
+    if argv[1:] == ["decks"]:
+        write_decks()
+        return
     if len(argv) != 3:
         raise SystemExit(__doc__)
     calibration_trial(argv[1])

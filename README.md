@@ -73,9 +73,10 @@ only after the latch has resolved.
 
 ![Events at the crossing](doc/waveforms/crossing_events.png)
 
-Both plots are written by `doc/waveforms/plot_waveforms.py` (which needs
-matplotlib, not used by the checks) from those
-runs' data files.
+Both plots are redrawn by `make waveforms`, which reruns the two testbenches
+with those nodes saved (`doc/waveforms/waveforms.toml`) and plots them with
+`doc/waveforms/plot_waveforms.py`. Plotting needs matplotlib, which the
+checks do not use.
 
 ## 4. Use
 
@@ -86,11 +87,13 @@ figure against the locked limits. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on
 the pending list `signoff/pending`.
 
-Two commands do all the set-up on a fresh machine and run the work:
+Each command below does all its own set-up on a fresh machine. `make channel`
+runs the whole channel and `make check` runs the tests:
 
 | Command | What it does |
 |---|---|
 | `make channel` | builds the netlists and the co-simulation library, then runs the whole channel at typical and prints its figures |
+| `make waveforms` | reruns the two waveform testbenches at typical and redraws the plots of section 3 |
 | `make check` | builds everything, runs the Python tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` (this is what CI runs) |
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls
