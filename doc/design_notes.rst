@@ -256,14 +256,15 @@ about 40 % of the time of every timepoint.
 
 A channel run of 21 minutes was lost because ``>`` in an ngspice control
 line is output redirection, so the code figure could not be formed.  The
-control sections compare with ``gt``, and the channel's control section is
-first run on a stand-in circuit with the same inner nets.
+control sections compare with ``gt``.  The corrected control section was
+run once on a stand-in circuit with the same inner nets before the next
+full run.
 
 6.3 Trim sweep too slow
 -----------------------
 
-Stepping all 64 codes through the photon path in one transient took over
-25 minutes.  The trim testbench now sweeps Vs over every code at DC and
+Stepping all 64 codes through the photon path in one transient ran for 27
+minutes without finishing.  The trim testbench now sweeps Vs over every code at DC and
 simulates the step in transient at codes 0, 32 and 63 only.  The other
 codes are placed on the line through their neighbours by their Vs, and the
 middle code's departure from the end codes' line is printed as

@@ -140,7 +140,8 @@ The cases, their status and the run that shows each are listed below.
        bin and the bin's MOS capacitor is off, on both bins alike.
      - The matching testbench carries the comparator and both followers
        in their state after calibration; the comparator testbench gives
-       the late-to-early load difference as 0.003 % (sigma 0.045 %).
+       the late-to-early load difference as 0.003 % (sigma 0.045 %) over
+       30 samples.
    * - 4
      - MIM and junction capacitance move independently, so the trim range
        can fail at a crossing of the two.
