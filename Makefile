@@ -11,9 +11,9 @@ NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim events channel waveforms check clean
+.PHONY: all netlists cosim layouts events channel waveforms check clean
 
-all: netlists cosim
+all: netlists cosim layouts
 
 netlists: $(NETLISTS)
 
@@ -25,6 +25,18 @@ build/xschem/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- layouts
+# Each drawn block is one Magic Tcl script that writes build/layout/NAME.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layouts: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 # ---------------------------------------------------------------- search logic
 # vlnggen names its library after the first .v source, so the SystemVerilog
@@ -69,7 +81,10 @@ check: all
 	@echo "---------------------------------------- signoff/pending"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=$$?; done; exit $$status
+	    signoff run $$config || status=$$?; done; \
+	echo "---------------------------------------- bench time, one thread a run"; \
+	python3 -m todrik.cpu_report $(CONFIGS:signoff/%.toml=build/signoff/%) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

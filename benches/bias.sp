@@ -30,10 +30,12 @@ xl_comp d_comp d_comp vss vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=1 nf=1 ad=0.29 
 xl_fole d_fole d_fole vss vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xl_foll d_foll d_foll vss vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+.options reltol=1e-3 trtol=1
+
 .control
 set num_threads=1
 save i(vdd18) i(vm_dac) i(vm_buf) i(vm_comp) i(vm_fole) i(vm_foll) i(vm_rx) d_comp d_fole
-tran 2n 2u
+tran 2n 2u 0 2n
 
 * ------------------------------------------------------------------ enabled
 meas tran i_dac  avg i(vm_dac)  from=0.8u to=0.95u

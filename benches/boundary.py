@@ -50,6 +50,8 @@ csel_late  sel_late  0 10f
 cbin_early bin_early 0 2f
 cbin_late  bin_late  0 2f
 
+.options reltol=1e-3 trtol=1
+
 .control
 set num_threads=1
 save v(bin_early) v(bin_late)

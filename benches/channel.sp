@@ -1,4 +1,4 @@
-* Todrik channel testbench: calibration, counting, crossing, second frame, read
+* Todrik channel testbench: calibration, Poisson counts, crossing, read
 * ----------------------------------------------------------------------------
 * channel.sp                         whole channel with the trim search
 * ----------------------------------------------------------------------------
@@ -24,10 +24,8 @@ rtarget     target_src vtarget 1k
 
 * pins through 1 kohm with 200 ps edges
 vreset  reset_src 0 pwl(0 0 {reset_rise} 0 {reset_rise + 200p} {vdd}
-+                       {reset_fall} {vdd} {reset_fall + 200p} 0
-+                       {frame2_reset} 0 {frame2_reset + 200p} {vdd}
-+                       {frame2_reset + 100n} {vdd} {frame2_reset + 100.2n} 0)
-vstart  start_src 0 pwl(0 {vdd} 6u {vdd} 6.0002u 0)
++                       {reset_fall} {vdd} {reset_fall + 200p} 0)
+vstart  start_src 0 pwl(0 {vdd} {idle_from} {vdd} {idle_from + 200p} 0)
 vread   read_src  0 pwl(0 0 {read_rise} 0 {read_rise + 200p} {vdd})
 rreset  reset_src reset     1k
 rstart  start_src cal_start 1k
@@ -47,15 +45,15 @@ ccode4 code4 0 10f
 ccode5 code5 0 10f
 cdone  cal_done 0 10f
 
-* ngspice lowers trtol to 1 once XSPICE devices are present, which made this
-* run 2.5 times slower, so the analog default of 7 is kept.  reltol of 3e-3
-* moved the counter testbench's step by 0.03 % and saves another third.
-.options xtrtol=7 reltol=3e-3
+* A select of about 2 ns must be resolved, so trtol stays at 1 (the XSPICE
+* default); KLU pays for itself on a circuit of this size.
+.options reltol=1e-3 trtol=1 klu
 
-.tran 1n {stop_time}
+.tran 0.5n {stop_time} 0 0.5n
+.csparam idle_from={idle_from} idle_to={idle_to} stop_time={stop_time}
 
 .control
-save v(xdut.vcap_early) v(xdut.vcap_late) v(cal_done) v(reset)
+save v(xdut.vcap_early) v(xdut.vcap_late) v(xdut.xphoton.event) v(cal_done) v(reset)
 +    v(xdut.autozero) v(xdut.strobe) v(out_early) v(out_late)
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 +    v(vdd33) i(vdd18) i(vdd33)
@@ -79,41 +77,31 @@ meas tran v33 find v(vdd33) at=t_done
 let late_at_done_mv = (v_late_done - v33) * 1000
 echo "late_at_done_mv = $&late_at_done_mv"
 
-meas tran c0 find v(code0) at=9u
-meas tran c1 find v(code1) at=9u
-meas tran c2 find v(code2) at=9u
-meas tran c3 find v(code3) at=9u
-meas tran c4 find v(code4) at=9u
-meas tran c5 find v(code5) at=9u
+meas tran c0 find v(code0) at=$&idle_to
+meas tran c1 find v(code1) at=$&idle_to
+meas tran c2 find v(code2) at=$&idle_to
+meas tran c3 find v(code3) at=$&idle_to
+meas tran c4 find v(code4) at=$&idle_to
+meas tran c5 find v(code5) at=$&idle_to
 let code = (c0 gt 0.9) + 2 * (c1 gt 0.9) + 4 * (c2 gt 0.9) + 8 * (c3 gt 0.9) + 16 * (c4 gt 0.9) + 32 * (c5 gt 0.9)
 echo "code = $&code"
-meas tran c0f find v(code0) at=10.6u
-meas tran c1f find v(code1) at=10.6u
-meas tran c2f find v(code2) at=10.6u
-meas tran c3f find v(code3) at=10.6u
-meas tran c4f find v(code4) at=10.6u
-meas tran c5f find v(code5) at=10.6u
-let code_frame2 = (c0f gt 0.9) + 2 * (c1f gt 0.9) + 4 * (c2f gt 0.9) + 8 * (c3f gt 0.9) + 16 * (c4f gt 0.9) + 32 * (c5f gt 0.9)
-echo "code_frame2 = $&code_frame2"
 
 * ---------------------------------------------------------------- idle current
 * both rails over a quiet window after calibration, read low
-meas tran i18 avg i(vdd18) from=9.4u to=9.95u
-meas tran i33 avg i(vdd33) from=9.4u to=9.95u
+meas tran i18 avg i(vdd18) from=$&idle_from to=$&idle_to
+meas tran i33 avg i(vdd33) from=$&idle_from to=$&idle_to
 let idle_ua = -(i18 + i33) * 1e6
 echo "idle_ua = $&idle_ua"
 
 * ---------------------------------------------------------------- read
-meas tran out_early_mid find v(out_early) at=11.1u
-meas tran out_early_end find v(out_early) at=11.29u
-meas tran out_late_end find v(out_late) at=11.29u
-let read_drift_mv = abs(out_early_end - out_early_mid) * 1000
-echo "read_drift_mv = $&read_drift_mv"
+let read_end = stop_time - 1n
+meas tran out_early_end find v(out_early) at=$&read_end
+meas tran out_late_end find v(out_late) at=$&read_end
 echo "out_early_v = $&out_early_end"
 echo "out_late_v = $&out_late_end"
 
 * ---------------------------------------------------------------- bins for the post script
-linearize v(xdut.vcap_early) v(xdut.vcap_late)
-wrdata bins.txt v(xdut.vcap_early) v(xdut.vcap_late)
+linearize v(xdut.vcap_early) v(xdut.vcap_late) v(xdut.xphoton.event)
+wrdata bins.txt v(xdut.vcap_early) v(xdut.vcap_late) v(xdut.xphoton.event)
 .endc
 .end

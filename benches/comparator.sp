@@ -60,11 +60,13 @@ istep6 0 vbin_late pulse(0 {istep} 1081.5n 100p 100p 1.9n 20n)
 xdut vbin vbin_late vtarget az azb strobe strobeb en enb ib dec vdd33c vdd18c vss comparator
 cdec dec 0 5f
 
+.options reltol=1e-3 trtol=1
+
 .control
 save v(vbin) v(vbin_late) v(dec) v(vdd18) v(vdd33) i(vdd33c) i(vdd18c)
 
 * ---------------------------------------------------------------- full trial
-tran 0.5n 1600n
+tran 0.5n 1600n 0 0.5n
 meas tran half18     find v(vdd18) at=1n
 let thr = half18/2
 set thr = $&thr
@@ -132,7 +134,7 @@ echo "late_early_pct = $&late_early_pct"
 alterparam vstep = 0
 alterparam istep = 0
 reset
-tran 0.5n 300n
+tran 0.5n 300n 0 0.5n
 meas tran k0 find v(vbin) at=199.9n
 meas tran k1 find v(vbin) at=202.5n
 meas tran k2 find v(vbin) at=290n
@@ -157,7 +159,7 @@ let i_try = 0.98*$i192
 set itry = $&i_try
 alterparam istep = $itry
 reset
-tran 0.5n 930n
+tran 0.5n 930n 0 0.5n
 meas tran f0 find v(vbin) at=199.9n
 meas tran f1 find v(vbin) at=899.5n
 meas tran dv find v(dec) at=920n
@@ -171,7 +173,7 @@ let i_try = 1.02*$i192
 set itry = $&i_try
 alterparam istep = $itry
 reset
-tran 0.5n 930n
+tran 0.5n 930n 0 0.5n
 meas tran f0 find v(vbin) at=199.9n
 meas tran f1 find v(vbin) at=899.5n
 meas tran dv find v(dec) at=920n
@@ -190,7 +192,7 @@ if $dec_lo = 1
   set itry = $&i_try
   alterparam istep = $itry
   reset
-  tran 0.5n 930n
+  tran 0.5n 930n 0 0.5n
   meas tran f0 find v(vbin) at=199.9n
   meas tran f1 find v(vbin) at=899.5n
   meas tran dv find v(dec) at=920n
@@ -208,7 +210,7 @@ if $dec_hi = 0
   set itry = $&i_try
   alterparam istep = $itry
   reset
-  tran 0.5n 930n
+  tran 0.5n 930n 0 0.5n
   meas tran f0 find v(vbin) at=199.9n
   meas tran f1 find v(vbin) at=899.5n
   meas tran dv find v(dec) at=920n
@@ -227,7 +229,7 @@ if ($dec_lo = 0) & ($dec_hi = 1)
     set itry = $&i_try
     alterparam istep = $itry
     reset
-    tran 0.5n 930n
+    tran 0.5n 930n 0 0.5n
     meas tran f0 find v(vbin) at=199.9n
     meas tran f1 find v(vbin) at=899.5n
     meas tran dv find v(dec) at=920n

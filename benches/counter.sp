@@ -56,6 +56,8 @@ cbin     bin     0 2f
 cres_bin res_bin 0 2f
 .ic v(res_bin)={vdd33-0.192}
 
+.options reltol=1e-3 trtol=1
+
 .control
 save v(bin) v(res_bin) v(xdut.cp) v(sel) v(vdd33) v(vdd18)
 
@@ -101,6 +103,21 @@ echo "pedestal_mv = $&tran2.pedestal"
 echo "residue_mv = $&tran2.residue"
 echo "slope_mv_per_mv = $&slope"
 echo "overdrive_v = $&overdrive"
+* select width 100 ps either side, at the level of the second pass
+alter vvs dc = $vs_level
+alter @vsel_in[pulse] = [ $sel_end 0 80.5n 100p 100p 1.9n 20n ]
+tran 10p 262n 0 20p
+meas tran narrow_first find v(bin) at=99.9n
+meas tran narrow_last find v(bin) at=259.9n
+let step_narrow = 1000*(narrow_first - narrow_last)/8
+set narrow_level = "$&step_narrow"
+alter @vsel_in[pulse] = [ $sel_end 0 80.5n 100p 100p 2.1n 20n ]
+tran 10p 262n 0 20p
+meas tran wide_first find v(bin) at=99.9n
+meas tran wide_last find v(bin) at=259.9n
+let step_wide = 1000*(wide_first - wide_last)/8
+let width_slope = 100*(step_wide - $narrow_level)/2/$step_level
+echo "width_slope_pct = $&width_slope"
 .endc
 
 .end

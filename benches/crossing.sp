@@ -50,6 +50,8 @@ xup_l   rst_lv rst_late  rst_late_b  vdd18 vdd33 vss level_up
 xphoton spad inject spad_block read phi phib vs rst_early rst_early_b rst_late rst_late_b
 +       bin_early bin_late vdd18 vdd33 vss photon_path
 
+.options reltol=1e-3 trtol=1 klu
+
 .control
 * A 50 ps largest step keeps the run near half a minute but places the flip
 * about 15 ps late against a 10 ps step, so latency_ps is a coarse figure.

@@ -50,7 +50,9 @@ xup_enable low enable   enable_b   vdd18 vdd33 0 level_up
 xcomp vcap_count vcap_hold vtarget autozero autozero_b strobe strobe_b enable enable_b
 +     ib_comp decision vdd33 vdd18 0 comparator
 
-.tran 10n 22.2u
+.options reltol=1e-3 trtol=1 klu
+
+.tran 10n 22.2u 0 10n
 
 .control
 save v(vcap_count) v(vcap_hold)

@@ -50,7 +50,9 @@ cout_late  out_late  0 500f
 xload_comp ib_comp ib_comp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_rx   ib_rx   ib_rx   0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.tran 1n 6.2u
+.options reltol=1e-3 trtol=1 klu
+
+.tran 0.5n 6.2u 0 0.5n
 
 .control
 save vdd18#branch vdd33#branch v(vdd18) v(vdd33)

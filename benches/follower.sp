@@ -34,6 +34,8 @@ xlow  bin_low  out_low  read ib_b vdd33 vss follower
 cout_high out_high 0 500f
 cout_low  out_low  0 500f
 
+.options reltol=1e-3 trtol=1
+
 .control
 save v(out_high) v(out_low) v(read) v(bin_high) v(bin_low) i(vdd33)
 tran 1n 3u 0 2n

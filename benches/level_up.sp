@@ -17,9 +17,11 @@ xdut in out outb vdd18 vdd33 vss level_up
 cout  out  0 100f
 coutb outb 0 100f
 
+.options reltol=1e-3 trtol=1
+
 .control
 save v(in) v(out) v(outb) v(vdd18) v(vdd33) i(vdd18) i(vdd33)
-tran 5p 50n
+tran 5p 50n 0 5p
 
 meas tran half18 find v(vdd18) at=1n
 meas tran half33 find v(vdd33) at=1n

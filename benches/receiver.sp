@@ -22,9 +22,11 @@ xdut phi phib en ib clk vdd18 vss receiver
 * search logic clock load
 cclk clk 0 50f
 
+.options reltol=1e-3 trtol=1
+
 .control
 save v(phi) v(phib) v(clk) v(vdd18) i(vdd18)
-tran 25p 120n
+tran 25p 120n 0 25p
 
 meas tran half find v(vdd18) at=1n
 let half = half/2

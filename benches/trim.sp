@@ -66,6 +66,8 @@ xcomp vcap_early vcap_late vtarget autozero autozero_b strobe strobe_b enable en
 +     ib_comp decision vdd33 vdd18 0 comparator
 xload_rx ib_rx ib_rx 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+.options reltol=1e-3 trtol=1 klu
+
 .control
 save v(vs) v(vcap_early)
 
@@ -75,21 +77,21 @@ wrdata trim_vs.txt v(vs)
 
 * steps at the ends and the middle of the range
 alter vcode dc = 0
-tran 1n 370n
+tran 0.5n 370n 0 0.5n
 meas tran before0 find v(vcap_early) at=198n
 meas tran after0  find v(vcap_early) at=365n
 let step0 = (before0 - after0) / 8 * 1000
 echo "step_code0_mv = $&step0"
 
 alter vcode dc = 32
-tran 1n 370n
+tran 0.5n 370n 0 0.5n
 meas tran before32 find v(vcap_early) at=198n
 meas tran after32  find v(vcap_early) at=365n
 let step32 = (before32 - after32) / 8 * 1000
 echo "step_code32_mv = $&step32"
 
 alter vcode dc = 63
-tran 1n 370n
+tran 0.5n 370n 0 0.5n
 meas tran before63 find v(vcap_early) at=198n
 meas tran after63  find v(vcap_early) at=365n
 let step63 = (before63 - after63) / 8 * 1000

@@ -74,6 +74,8 @@ cdis   discharge 0 16f
 xearly sel      discharge vs rst_early rst_early_b bin_early vdd33 vss counter
 xlate  sel_idle discharge vs rst_late  rst_late_b  bin_late  vdd33 vss counter
 
+.options reltol=1e-3 trtol=1
+
 .control
 set num_threads=1
 save vs vsref vfb i(vdd18) i(vm_ib)
@@ -124,7 +126,7 @@ end
 * Close the loop for the transient.
 alter lbreak = 1e-12
 alter cbreak = 1e-18
-tran 1n 2.8u
+tran 1n 2.8u 0 1n
 
 * Vs is sampled as each discharge begins to fall, the level that the
 * transfer starts from.

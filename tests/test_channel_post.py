@@ -10,25 +10,28 @@ from todrik import channel_post
 STEP = 6.0e-3
 
 
-def synthetic(events, steps=None, swap=False, record_end=None):
-    """Bins that fall by one step 2 ns after each event of its kind."""
+def synthetic(events, steps=None, swap=False, record_end=None, lost=()):
+    """Bins that fall by one step 2 ns after each event of its kind, with a
+    2.5 ns event pulse from 0.6 ns after each firing that is not lost."""
     end = record_end or events[-1][0] + 100.0
-    time = np.arange(0.0, end, 1.0)
+    time = np.arange(0.0, end, 0.5)
     early = np.full_like(time, 3.3)
     late = np.full_like(time, 3.3)
+    pulse = np.zeros_like(time)
     for index, (at, kind) in enumerate(events):
         size = STEP if steps is None else steps[index]
         after = time >= at + 2.0
         to_early = kind in ("early", "frame2", "crossing")
         if swap:
             to_early = not to_early
-        if kind in ("blocked", "calibration"):
+        if kind in ("blocked", "calibration") or index in lost:
             continue
+        pulse[(time >= at + 0.6) & (time < at + 3.1)] = 1.8
         if to_early:
             early[after] -= size
         else:
             late[after] -= size
-    return time, early, late
+    return time, early, late, pulse
 
 
 def schedule(early=64, late=8, crossing=2, blocked=3):
@@ -72,38 +75,69 @@ def test_double_step_is_an_error():
 
 def test_swapped_bins_are_errors():
     events = schedule(early=64, late=8, crossing=0, blocked=0)
-    time, early, late = synthetic(events)
+    time, early, late, pulse = synthetic(events)
     # the early bin then stays still through the 64 early counts
     with pytest.raises(channel_post.MeasurementError):
-        channel_post.measure(events, time, late, early)
+        channel_post.measure(events, time, late, early, pulse)
 
 
 def test_blocked_event_that_counts_is_an_error():
     events = schedule()
-    time, early, late = synthetic(events)
+    time, early, late, pulse = synthetic(events)
     at = [t for t, kind in events if kind == "blocked"][1]
     early[time >= at + 2.0] -= STEP
-    figures, errors = channel_post.measure(events, time, early, late)
+    pulse[(time >= at + 0.6) & (time < at + 3.1)] = 1.8
+    figures, errors = channel_post.measure(events, time, early, late, pulse)
     assert figures["bin_errors"] == 1
     assert errors[0][1] == "blocked"
+
+
+def test_lost_firing_is_no_error_and_no_count():
+    events = schedule(early=66)
+    figures, errors = channel_post.measure(events, *synthetic(events, lost=(5, 30)))
+    assert figures["bin_errors"] == 0
+    assert figures["firings_lost"] == 2
+    assert figures["step_mv"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_firing_in_dead_time_keeps_its_window_whole():
+    # a second firing 3 ns after an early one makes no pulse, and the step
+    # of the first is still read whole
+    events = schedule()
+    events.insert(10, (events[9][0] + 3.0, "early"))
+    figures, errors = channel_post.measure(events, *synthetic(events, lost=(10,)))
+    assert figures["bin_errors"] == 0
+    assert figures["dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_spurious_pulse_is_an_error():
+    events = schedule()
+    time, early, late, pulse = synthetic(events)
+    at = [t for t, kind in events if kind == "late"][2] + 12.0
+    pulse[(time >= at) & (time < at + 2.5)] = 1.8
+    late[time >= at + 1.5] -= STEP
+    figures, errors = channel_post.measure(events, time, early, late, pulse)
+    assert figures["bin_errors"] == 2
+    assert {error[1] for error in errors} == {"spurious", "late"}
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
     with pytest.raises(OSError):
         channel_post.read_bins(tmp_path / "bins.txt")
     garbled = tmp_path / "bins.txt"
-    garbled.write_text("0 3.3 0\nnot numbers at all\n")
+    garbled.write_text("0 3.3 0 3.3 0 0\nnot numbers at all\n")
     with pytest.raises(channel_post.MeasurementError):
         channel_post.read_bins(garbled)
     schedule_file = tmp_path / "events.csv"
     schedule_file.write_text("when,what\n1,early\n")
     with pytest.raises(channel_post.MeasurementError):
         channel_post.read_events(schedule_file)
-    assert channel_post.main(["post", str(tmp_path), str(schedule_file)]) == 1
+    assert channel_post.main(["post", "--schedule", str(schedule_file), str(tmp_path)]) == 1
+    assert channel_post.main(["post", "--counts"]) == 1
 
 
 def test_event_outside_record_fails():
-    events = schedule()
-    time, early, late = synthetic(events, record_end=events[-1][0])
+    events = schedule(blocked=0)
+    time, early, late, pulse = synthetic(events, record_end=events[-1][0] + 10.0)
     with pytest.raises(channel_post.MeasurementError):
-        channel_post.measure(events, time, early, late)
+        channel_post.measure(events, time, early, late, pulse)

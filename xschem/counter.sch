@@ -91,14 +91,6 @@ C {lab_pin.sym} -20 200 0 0 {name=l22 sig_type=std_logic lab=discharge}
 C {lab_pin.sym} 20 230 0 1 {name=l23 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 20 200 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {W=5: its falling gate cancels the pull of M1 on cp; it also kicks vs} 60 220 0 0 0.2 0.2 {}
-C {capa.sym} 400 100 0 0 {name=CW
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 400 70 0 1 {name=l25 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 400 130 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {wire estimate on cp} 430 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 200 0 0 {name=CP model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 170 0 1 {name=l27 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 700 230 0 1 {name=l28 sig_type=std_logic lab=vss}

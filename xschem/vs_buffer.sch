@@ -32,12 +32,12 @@ C {devices/lab_pin.sym} -120 -150 0 0 {name=l10 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} -80 -120 0 0 {name=l11 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} -80 -150 0 0 {name=l12 sig_type=std_logic lab=vdd18}
 T {Tail, input pair and load} 200 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MTAIL L=2 W=30 nf=15 mult=1 ad=4.64 as=4.64 pd=36.64 ps=36.64 nrd=0.0097 nrs=0.0097 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MTAIL L=2 W=60 nf=30 mult=1 ad=8.7 as=9.28 pd=68.7 ps=73.28 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l13 sig_type=std_logic lab=vdd18}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l14 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l16 sig_type=std_logic lab=vdd18}
-T {15 x the bias branch: gm for the burst} 360 -180 0 0 0.2 0.2 {}
+T {30 x the bias branch: Vs moves under 1 mV in a 50 MHz burst} 360 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -50 0 0 {name=MINP L=0.5 W=10 nf=4 mult=1 ad=1.45 as=2.175 pd=11.16 ps=16.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -80 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 180 -50 0 0 {name=l18 sig_type=std_logic lab=vin}
