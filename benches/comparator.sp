@@ -3,7 +3,7 @@
 * comparator.sp              comparator trip error, kick and supply current
 * ----------------------------------------------------------------------------
 
-.param istep = 0.762u
+.param istep = 1.9u
 .param vstep = 0.192
 
 * ---------------------------------------------------------------- supplies
@@ -40,11 +40,24 @@ xlstrobe strobe_in strobe strobeb vdd18 vdd33 vss level_up
 xlen     en_in     en     enb     vdd18 vdd33 vss level_up
 
 * ---------------------------------------------------------------- bins
-* counter stand-ins: Cint, the reset device and a switched discharge current
-xcint  vbin      vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xcintl vbin_late vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xm0  vbin      rstb vdd33 vdd33 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm0l vbin_late rstb vdd33 vdd33 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Both counters as drawn, each with its follower (read low), idle: select
+* low and M2 on to Vs.  Switched currents stand in for the transfers, so the
+* fall can be set exactly for the trip search.
+vvs   vs_src 0 0.35
+rvs   vs_src vs 1k
+cvs   vs 0 100p
+vlow  low  0 0
+vhigh high 0 {vdd}
+xsel  low  vss vss vdd18 vdd18 sel_idle  sky130_fd_sc_hd__buf_2
+xdis  high vss vss vdd18 vdd18 discharge sky130_fd_sc_hd__buf_2
+xread low  vss vss vdd18 vdd18 read      sky130_fd_sc_hd__buf_2
+xbin  sel_idle discharge vs rst rstb vbin      vdd33 vss counter
+xbinl sel_idle discharge vs rst rstb vbin_late vdd33 vss counter
+iib_fol vdd18 ib_fol 1u
+xfol  vbin      out_early read ib_fol vdd33 vss follower
+xfoll vbin_late out_late  read ib_fol vdd33 vss follower
+cout_early out_early 0 500f
+cout_late  out_late  0 500f
 
 * 32 calibration steps: a 2 ns pulse each cycle, cancelled after the last
 istep1 vbin 0 pulse(0 {istep} 221.5n 100p 100p 1.9n 20n)
@@ -151,8 +164,8 @@ alterparam vstep = 0.192
 * The fall is linear in the step current, so the bracket is set around the
 * current that gives 192 mV and then halved five times on the decision.  Every
 * tran opens a new plot, so results are carried in variables.
-* 0.762e-6 is the istep of the first trial
-let i192 = 0.762e-6*192/$fall_first
+* 1.9e-6 is the istep of the first trial
+let i192 = 1.9e-6*192/$fall_first
 set i192 = $&i192
 
 let i_try = 0.98*$i192

@@ -4,7 +4,7 @@
 """Runs benches at typical as committed and refined, and tabulates them.
 
 The refined copy halves the maximum time step of every transient and sets
-reltol to 1e-4.  A figure is converged when the two runs differ by less than
+reltol to 1e-4.  Benches with mismatch rows run their first sample.  A figure is converged when the two runs differ by less than
 a tenth of its row's tolerance.
 
 Usage: python3 -m todrik.convergence [--jobs N] [--out FILE] BENCH [BENCH ...]
@@ -112,9 +112,11 @@ def toml_value(value):
 
 def simulate(config_path, bench):
     """Figures that 'signoff sim' prints for one bench at typical."""
-    result = subprocess.run(["signoff", "sim", config_path, bench, "--corner", "typical"],
+    result = subprocess.run(["signoff", "sim", config_path, bench, "--corner", "typical",
+                             "--samples", "1", "-j", "1",
+                             "--out", os.path.join(FOLDER, "runs", bench)],
                             capture_output=True, text=True)
-    pattern = re.compile(rf"^{re.escape(bench)} typical: (.*)$", re.MULTILINE)
+    pattern = re.compile(rf"^{re.escape(bench)} typical[^:=]*: (.*)$", re.MULTILINE)
     match = pattern.search(result.stdout)
     if not match or "ngspice" in match.group(1) or "=" not in match.group(1):
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
