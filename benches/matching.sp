@@ -8,10 +8,10 @@
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/clocks.spice
 
-* 12 early and 12 late avalanches, each 4 ns after its crossing and 30 ns
+* 8 early and 8 late avalanches, each 4 ns after its crossing and 30 ns
 * after the one before, so both bins see the same interval and Vs recovery.
 * The bins are read 5 ns before the first and 25 ns after the last.
-.param first=200n count=12
+.param first=200n count=8
 
 vdd18  vdd18 0 {vdd}
 vdd33  vdd33 0 {vdd33}

@@ -71,10 +71,6 @@ xload_rx ib_rx ib_rx 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 .control
 save v(vs) v(vcap_early)
 
-* Vs at every code
-dc vcode 0 63 1
-wrdata trim_vs.txt v(vs)
-
 * steps at the ends and the middle of the range
 alter vcode dc = 0
 tran 0.5n 370n 0 0.5n
@@ -96,6 +92,14 @@ meas tran before63 find v(vcap_early) at=198n
 meas tran after63  find v(vcap_early) at=365n
 let step63 = (before63 - after63) / 8 * 1000
 echo "step_code63_mv = $&step63"
+
+* Vs at every code
+* Adjacent codes differ by under 1 % of Vs, so the sweep is solved to
+* reltol = 1e-6: at the transient's 1e-3 the buffer output wandered by up to
+* 0.9 mV from code to code.  It runs last, so the transients keep theirs.
+option reltol=1e-6
+dc vcode 0 63 1
+wrdata trim_vs.txt v(vs)
 
 .endc
 .end

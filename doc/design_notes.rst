@@ -67,6 +67,48 @@ wide M2 was kept, and the burst shift stays open.
 The counter testbench first read Cp at 95 % of the select's fall, which
 included the falling edge's own coupling.  It now reads at 98 %.
 
+2.3 Step after extraction
+-------------------------
+
+The drawn counter's cp node came out with 2.5 fF of wiring against the
+1 fF estimate of the schematic, and couples to sel, discharge and vs
+through the generators' diffusion strips.  The counter testbench's step
+rose by 14 to 21 % over the schematic's (7.28 against 6.21 mV at
+typical).  Cint was set again from the extraction: 17.2 um square gives
+6.04 mV at code 32 at typical in the trim testbench (``signoff sim
+signoff/todrik.toml trim --corner typical``), within 2 % of 6.0 mV.  The
+comparator's reference replica now has the same size.
+
+2.4 Step against select width
+-----------------------------
+
+The step grows by 1.43 % per 100 ps of select width at 2.0 ns at typical
+(1.37 and 1.58 % at slow_cold and fast_hot, counter testbench), against
+0.7 %.  M1 is still in the square-law tail of its transfer when the select
+falls.  Three changes were simulated.  The first two ran in a scratch
+testbench that is not kept: a copy of the counter driven as in the counter
+testbench, at a fixed overdrive, with select widths of 1.82, 1.92 and
+2.02 ns.
+
+* M1 at 7 um2 of gate with more width, 0.35 V of overdrive: 3.5/2, 7/1,
+  10/0.7 and 14/0.5 um gave 1.45, 1.27, 1.54 and 2.15 % per 100 ps at
+  typical.  More width adds
+  overlap on cp, whose select coupling eats the overdrive that the extra
+  gain would have saved.
+* M1 at 7/1 um with a 2 um MIM on cp and 0.5 V of overdrive gave 0.73,
+  0.65 and 0.88 % at typical, slow_cold and fast_hot.  It needs Cint 2.3
+  times larger and Vs 0.15 V at slow_cold, which leaves the string no room
+  for the upward trim span.
+* M1 at 14 um2 (two 3.5/2 fingers sharing cp), tried for bin matching in
+  the matching testbench on the schematic over 8 samples: the gate
+  coupling of M1 no longer cancels that of M2, and the step fell to 0.7 to
+  0.9 mV at code 32.
+
+The row stays open (pending list) with 1.58 % as its worst figure.  Both
+bins and both kinds of event share one select path, so the slope moves a
+step only through a width difference: 10 ps of sigma between the bins'
+selects over mismatch (matching testbench) is 0.14 %.
+
 3. Front end and latch
 ======================
 
@@ -145,6 +187,29 @@ followed.
 
 Unequal finger widths in the buffer's mirrors gave 1.95 uA of tail
 current in place of 3.35 uA.  Every mirror now uses equal fingers.
+
+4.8 Vs creep in a 50 MHz burst
+------------------------------
+
+Each event returns Cint times the step, about 3.5 fC, to Vs when M2 turns
+on, so a 50 MHz burst draws 0.17 uA from the buffer, whose output
+resistance in unity gain is about one over the input pair's gm.  With a
+4.5 uA tail Vs rose by 2.6 mV through a burst and the burst step came out
+0.64 % under the isolated one at typical (rate testbench).  The tail is now
+30 times the bias branch (8.6 uA): the burst moves Vs by 0.13 mV
+(vs_buffer testbench), the burst step is 0.22 to 0.31 % under the
+isolated one and the Poisson step 0.01 to 0.31 % under it over the three
+corners, and the phase margin is 74 degrees at typical.
+
+4.9 Vs sweep solved too loosely
+-------------------------------
+
+At fast_hot the trim resolution read 1.41 % against 1.2 %, from one code
+whose Vs moved 4.64 mV against 3.75 mV for its neighbours.  The DAC output
+itself was smooth to 0.01 mV; the buffer's output wandered by up to
+0.9 mV between codes because the DC sweep was solved to the transient's
+reltol of 1e-3, which is 0.4 mV on 0.4 V.  The sweep now runs last in the
+trim testbench at reltol = 1e-6, and the resolution is 1.13 % at fast_hot.
 
 5. Comparator, level shifter and receiver
 =========================================
@@ -241,15 +306,18 @@ at 1 kHz).  The margin is 80 degrees at typical.
 6. Channel testbenches
 ======================
 
-6.1 Channel run too slow
-------------------------
+6.1 Channel figures set by the time step
+----------------------------------------
 
-The first channel run did not finish in 20 minutes.  Once XSPICE devices
-are present ngspice lowers trtol from 7 to 1, and the 300 ns reset window
-took 1727 timepoints.  The channel deck sets xtrtol to 7 and reltol to
-3e-3, which take the same window in 627 timepoints; the looser reltol moved
-the counter testbench's step by 0.03 %.  The DAC's switch tree is still
-about 40 % of the time of every timepoint.
+The first channel run did not finish in 20 minutes, and the channel deck
+was then given xtrtol = 7 and reltol = 3e-3.  Those settings simulated the
+1.92 ns select as 1.0 to 1.3 ns and the step 15 to 21 % low, so the
+channel's step, its step before trim and its DNL measured the simulator.
+Every transient testbench now runs at reltol = 1e-3 and trtol = 1 with an
+explicit largest step, the larger ones with KLU, and ``make convergence``
+checks each against a copy with half the largest step and reltol = 1e-4.
+The channel's schedule was shortened instead: the second frame and the
+read hold moved to the frame testbench, which runs at typical only.
 
 6.2 Comparison read as a redirect
 ---------------------------------
@@ -269,3 +337,24 @@ simulates the step in transient at codes 0, 32 and 63 only.  The other
 codes are placed on the line through their neighbours by their Vs, and the
 middle code's departure from the end codes' line is printed as
 ``curvature_pct`` (-0.2 to -3.0 % over the corners).
+
+6.4 Late firings of the matching testbench at the crossing
+------------------------------------------------------------
+
+The matching testbench fired its late avalanches at the PHI falling
+crossing itself, not 4 ns after it, so the late selects came out 12 to
+26 ps wider than the early ones and the late step carried a systematic
+part.  The late firings are now 4 ns after their crossing, and the events
+are 30 ns apart in both orders, so both bins see the same interval and Vs
+recovery.
+
+6.5 A lost firing read as a bin error
+-------------------------------------
+
+With Poisson firings some fall in the SPAD's dead time and make no event.
+A post script that expects one count for each firing reads each of them as
+a bin error or a zero step.  The channel testbench now writes the event
+pulse beside the bins, and the post script pairs each event pulse with the
+firing that made it; a firing with no pulse adds nothing, and a pulse with
+no firing is a bin error.
+

@@ -4,7 +4,7 @@
 """Runs benches at typical as committed and refined, and tabulates them.
 
 The refined copy halves the maximum time step of every transient and sets
-reltol to 1e-4.  Benches with mismatch rows run their first sample.  A figure is converged when the two runs differ by less than
+the deck's reltol (its .options line) to 1e-4.  Benches with mismatch rows run their first sample.  A figure is converged when the two runs differ by less than
 a tenth of its row's tolerance.
 
 Usage: python3 -m todrik.convergence [--jobs N] [--out FILE] BENCH [BENCH ...]
@@ -64,7 +64,7 @@ def refine(text, where):
             words[4] = f"{number(words[4]) / 2:.6g}"
             line = indent + " ".join(words)
             trans += 1
-        elif re.match(r"^\s*\.?options?\s", line, re.IGNORECASE) and "reltol" in line:
+        elif re.match(r"^\s*\.options?\s", line, re.IGNORECASE) and "reltol" in line:
             line = re.sub(r"reltol\s*=\s*\S+", f"reltol={REFINED_RELTOL}", line)
             options += 1
         lines.append(line)
