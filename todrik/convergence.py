@@ -4,14 +4,15 @@
 """Runs benches at typical as committed and refined, and tabulates them.
 
 The refined copy halves the maximum time step of every transient and sets
-the deck's reltol (its .options line) to 1e-4.  Benches with mismatch rows run their first sample.  A figure is converged when the two runs differ by less than
-a tenth of its row's tolerance.
+the deck's reltol (its .options line) to 1e-4.  A figure is converged when
+the two runs differ by less than a tenth of its row's tolerance.
 
 Usage: python3 -m todrik.convergence [--jobs N] [--out FILE] BENCH [BENCH ...]
 """
 
 import argparse
 import concurrent.futures
+import glob
 import math
 import os
 import re
@@ -39,6 +40,7 @@ TOLERANCES = {
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 TRAN = re.compile(r"^\s*\.?tran\s", re.IGNORECASE)
 TOKEN = re.compile(r"\{[^}]*\}|\S+")
+FIGURE = re.compile(r"^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
 class ConvergenceError(Exception):
@@ -111,23 +113,30 @@ def toml_value(value):
 
 
 def simulate(config_path, bench):
-    """Figures that 'signoff sim' prints for one bench at typical."""
-    result = subprocess.run(["signoff", "sim", config_path, bench, "--corner", "typical",
-                             "--samples", "1", "-j", "1",
-                             "--out", os.path.join(FOLDER, "runs", bench)],
-                            capture_output=True, text=True)
-    pattern = re.compile(rf"^{re.escape(bench)} typical[^:=]*: (.*)$", re.MULTILINE)
-    match = pattern.search(result.stdout)
-    if not match or "ngspice" in match.group(1) or "=" not in match.group(1):
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise ConvergenceError(f"{bench} gave no figures: {' / '.join(tail)}")
+    """Figures that one run of a bench at typical printed, in its logs.
+
+    Benches with mismatch rows run two samples, the fewest that 'signoff
+    sim' takes, and the first is read.
+    """
+    out = os.path.join(FOLDER, "runs", bench)
+    subprocess.run(["signoff", "sim", config_path, bench, "--corner", "typical",
+                    "--samples", "2", "-j", "1", "--out", out],
+                   capture_output=True, text=True)
+    runs = sorted(glob.glob(os.path.join(out, "spec", bench, "typical*")))
+    if not runs:
+        raise ConvergenceError(f"{bench} left no run folder under {out}")
     figures = {}
-    for item in match.group(1).split(", "):
-        key, _, value = item.partition("=")
-        try:
-            figures[key.strip()] = float(value)
-        except ValueError:
+    for log in ("run.log", "post.log"):
+        path = os.path.join(runs[0], log)
+        if not os.path.isfile(path):
             continue
+        with open(path) as handle:
+            for line in handle:
+                match = FIGURE.match(line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise ConvergenceError(f"{bench} printed no figures in {runs[0]}")
     return figures
 
 
