@@ -11,7 +11,7 @@ NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim layouts events channel waveforms check clean
+.PHONY: all netlists cosim layouts pictures events channel waveforms check clean
 .PHONY: convergence crossings records
 
 all: netlists cosim layouts
@@ -34,10 +34,18 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 layouts: $(LAYOUTS:%=build/layout/%.gds)
 
+# a failed run must not leave the last good GDS behind
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# the layout pictures of the documentation
+pictures: $(LAYOUTS:%=doc/layout/%.png)
+
+doc/layout/%.png: build/layout/%.gds layout/layout_png.py
+	python3 layout/layout_png.py $< $@
 
 # ---------------------------------------------------------------- search logic
 # vlnggen names its library after the first .v source, so the SystemVerilog
