@@ -84,8 +84,9 @@ waveforms: all
 
 # ---------------------------------------------------------------- records
 # Longer runs made outside CI; their tables are kept in doc/design_review.rst
-CONVERGED := counter follower receiver level_up bias latch frontend vs_buffer \
-             comparator crossing rate droop energy trim matching boundary frame channel
+CONVERGED := counter follower receiver level_up bias frontend vs_buffer \
+             comparator comparator_offset crossing rate droop energy trim matching \
+             boundary frame channel
 CROSSED   := frontend latch counter follower vs_buffer comparator receiver \
              level_up bias rate trim crossing
 

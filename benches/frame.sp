@@ -48,8 +48,9 @@ ccode5 code5 0 10f
 cdone  cal_done 0 10f
 
 * A select of about 2 ns must be resolved, so trtol stays at 1 (the XSPICE
-* default); KLU pays for itself on a circuit of this size.
-.options reltol=1e-3 trtol=1 klu
+* default).  A step is 0.2 % of the bin's 3.3 V, so reltol is 3e-4: at 1e-3
+* the rate testbench's steps moved by 1.6 %.  KLU pays for itself here.
+.options reltol=3e-4 trtol=1 klu
 
 .tran 0.5n {stop_time} 0 0.5n
 .csparam frame2_reset={frame2_reset} read_rise={read_rise} stop_time={stop_time}

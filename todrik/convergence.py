@@ -113,31 +113,39 @@ def toml_value(value):
 
 
 def simulate(config_path, bench):
-    """Figures that one run of a bench at typical printed, in its logs.
+    """Figures printed by each run of a bench at typical, by run folder.
 
-    Benches with mismatch rows run two samples, the fewest that 'signoff
-    sim' takes, and the first is read.
+    Two mismatch samples are asked for, the fewest that 'signoff sim' takes,
+    so that benches whose rows are all mismatch rows run too.
     """
     out = os.path.join(FOLDER, "runs", bench)
     subprocess.run(["signoff", "sim", config_path, bench, "--corner", "typical",
                     "--samples", "2", "-j", "1", "--out", out],
                    capture_output=True, text=True)
-    runs = sorted(glob.glob(os.path.join(out, "spec", bench, "typical*")))
+    runs = {}
+    for folder in sorted(glob.glob(os.path.join(out, "spec", bench, "typical*"))):
+        figures = {}
+        for log in ("run.log", "post.log"):
+            path = os.path.join(folder, log)
+            if os.path.isfile(path):
+                with open(path) as handle:
+                    for line in handle:
+                        match = FIGURE.match(line)
+                        if match:
+                            figures[match.group(1)] = float(match.group(2))
+        if figures:
+            runs[os.path.basename(folder)] = figures
     if not runs:
-        raise ConvergenceError(f"{bench} left no run folder under {out}")
-    figures = {}
-    for log in ("run.log", "post.log"):
-        path = os.path.join(runs[0], log)
-        if not os.path.isfile(path):
-            continue
-        with open(path) as handle:
-            for line in handle:
-                match = FIGURE.match(line)
-                if match:
-                    figures[match.group(1)] = float(match.group(2))
-    if not figures:
-        raise ConvergenceError(f"{bench} printed no figures in {runs[0]}")
-    return figures
+        raise ConvergenceError(f"{bench} printed no figures under {out}")
+    return runs
+
+
+def same_run(base, refined, bench):
+    """The nominal run where both have one, else their first sample."""
+    for name in ("typical", "typical_sample_1"):
+        if name in base and name in refined:
+            return name, base[name], refined[name]
+    raise ConvergenceError(f"{bench}: no run common to both ({sorted(base)}, {sorted(refined)})")
 
 
 def tolerance(config, figure):
@@ -175,7 +183,9 @@ def compare(config, bench, base, refined):
 def run_pair(config, refined_path, bench):
     base = simulate(CONFIG, bench)
     finer = simulate(refined_path, f"{bench}_refined")
-    return compare(config, bench, base, finer)
+    run, base, finer = same_run(base, finer, bench)
+    return [(f"{figure} ({run})" if run != "typical" else figure, *rest)
+            for figure, *rest in compare(config, bench, base, finer)]
 
 
 def table(rows):
