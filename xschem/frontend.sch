@@ -124,13 +124,13 @@ C {lab_pin.sym} 640 30 0 1 {name=l30 sig_type=std_logic lab=spad_n}
 C {lab_pin.sym} 640 0 0 1 {name=l31 sig_type=std_logic lab=vdd18}
 C {sky130_fd_pr/nfet_01v8.sym} 470 120 0 0 {name=MNASENSE
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.87
+pd=6.58
+as=0.87
+ps=6.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -142,13 +142,13 @@ C {lab_pin.sym} 490 150 0 1 {name=l34 sig_type=std_logic lab=n_SENSE}
 C {lab_pin.sym} 490 120 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 470 240 0 0 {name=MNBSENSE
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.87
+pd=6.58
+as=0.87
+ps=6.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -159,6 +159,63 @@ C {lab_pin.sym} 450 240 0 0 {name=l37 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 490 270 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 490 240 0 1 {name=l39 sig_type=std_logic lab=vss}
 T {weak PMOS: low threshold, little crowbar on the slow anode tail} 450 320 0 0 0.2 0.2 {}
+T {W = 3 pull-down: offsets the keeper's load on the firing edge} 450 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 470 420 0 0 {name=MPKEEP
+L=0.3
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 490 390 0 1 {name=l188 sig_type=std_logic lab=vdd18}
+C {lab_pin.sym} 450 420 0 0 {name=l189 sig_type=std_logic lab=fired}
+C {lab_pin.sym} 490 450 0 1 {name=l190 sig_type=std_logic lab=spad_n}
+C {lab_pin.sym} 490 420 0 1 {name=l191 sig_type=std_logic lab=vdd18}
+T {keeper, on while armed: about 0.2 V of hysteresis on the anode} 450 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 470 600 0 0 {name=MPFIRED
+L=0.3
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 490 570 0 1 {name=l192 sig_type=std_logic lab=vdd18}
+C {lab_pin.sym} 450 600 0 0 {name=l193 sig_type=std_logic lab=spad_n}
+C {lab_pin.sym} 490 630 0 1 {name=l194 sig_type=std_logic lab=fired}
+C {lab_pin.sym} 490 600 0 1 {name=l195 sig_type=std_logic lab=vdd18}
+C {sky130_fd_pr/nfet_01v8.sym} 470 720 0 0 {name=MNFIRED
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 490 690 0 1 {name=l196 sig_type=std_logic lab=fired}
+C {lab_pin.sym} 450 720 0 0 {name=l197 sig_type=std_logic lab=spad_n}
+C {lab_pin.sym} 490 750 0 1 {name=l198 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 490 720 0 1 {name=l199 sig_type=std_logic lab=vss}
+T {strong NMOS, low threshold: the keeper closes before trig switches} 450 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 0 0 0 {name=MPINJ
 L=0.15
 W=1
