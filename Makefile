@@ -102,7 +102,7 @@ crossings: all
 	    > doc/crossings/table.md; exit $$status
 
 records: all
-	status=0; for record in cint reset seeds; do \
+	status=0; for record in cint reset seeds trim; do \
 	    python3 -m todrik.records $$record || status=1; done; exit $$status
 
 # ---------------------------------------------------------------- checks

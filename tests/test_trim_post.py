@@ -65,3 +65,34 @@ def test_missing_garbled_and_incomplete_inputs_fail(tmp_path):
     assert trim_post.main(["post", str(tmp_path)]) == 0
     sweep.write_text("0 0.4\n1 nonsense\n")
     assert trim_post.main(["post", str(tmp_path)]) == 1
+
+
+def full_record(steps_mv, path):
+    """Early bin of the full transient: eight equal drops at each code."""
+    time = np.arange(0.0, 64 * 300.0, 0.5)
+    early = np.full_like(time, 3.3)
+    for code, step in enumerate(steps_mv):
+        start = code * 300.0
+        for inject in range(8):
+            early[time >= start + 123.0 + 20.0 * inject] -= step * 1e-3
+        early[time >= start + 300.0] = 3.3
+    np.savetxt(path, np.column_stack([time * 1e-9, early]))
+
+
+def test_full_transient_known_steps(tmp_path):
+    steps = 4.0 + 0.07 * np.arange(64)
+    steps[40] += 0.02
+    full_record(steps, tmp_path / "trim_full.txt")
+    read = trim_post.full_steps(tmp_path / "trim_full.txt")
+    assert read == pytest.approx(steps, abs=1e-9)
+    result = trim_post.full_figures(read)
+    assert result["lsb_pct"] == pytest.approx(0.09 / 6.0 * 100, rel=1e-6)
+    assert result["span_down_pct"] == pytest.approx(0.07 * 32 / steps[32] * 100, rel=1e-6)
+    assert result["monotonic"] == 1.0
+
+
+def test_full_transient_short_or_missing_record_fails(tmp_path):
+    np.savetxt(tmp_path / "trim_full.txt", np.column_stack([[0.0, 1e-6], [3.3, 3.2]]))
+    with pytest.raises(trim_post.MeasurementError):
+        trim_post.full_steps(tmp_path / "trim_full.txt")
+    assert trim_post.main(["post", "--full", str(tmp_path / "none")]) == 1

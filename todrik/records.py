@@ -6,8 +6,9 @@
   cint    trim bench with Cint scaled by 0.8 and 1.25, three corners
   reset   channel with reset released 0.2 ns before and after a PHI crossing
   seeds   matching bench over a second set of 30 mismatch seeds
+  trim    every one of the 64 codes in one transient, typical
 
-Usage: python3 -m todrik.records cint|reset|seeds
+Usage: python3 -m todrik.records cint|reset|seeds|trim
 """
 
 import glob
@@ -94,8 +95,15 @@ def seeds():
                 "--out", os.path.join(FOLDER, "seeds")], os.path.join(FOLDER, "seeds.log"))
 
 
+def trim():
+    os.makedirs(FOLDER, exist_ok=True)
+    return run(["signoff", "sim", "doc/records/records.toml", "trim_full", "--corner", "typical",
+                "--samples", "0", "--out", os.path.join(FOLDER, "trim_full")],
+               os.path.join(FOLDER, "trim_full.log"))
+
+
 def main(argv):
-    actions = {"cint": cint, "reset": reset, "seeds": seeds}
+    actions = {"cint": cint, "reset": reset, "seeds": seeds, "trim": trim}
     if len(argv) != 2 or argv[1] not in actions:
         print(__doc__, file=sys.stderr)
         return 2

@@ -8,7 +8,10 @@ the straight line through the two simulated codes that bracket it, at the
 Vs of code k from the DC sweep.  The departure of the middle code from the
 line through the end codes is printed as curvature_pct.
 
-Usage: python3 -m todrik.trim_post [RUN_FOLDER]
+With --full it reads benches/trim_full.sp instead, which simulates eight
+injects at every code, and takes each code's step from the bin itself.
+
+Usage: python3 -m todrik.trim_post [--full] [RUN_FOLDER]
 """
 
 import os
@@ -80,17 +83,61 @@ def figures(vs, anchor_steps):
     }
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+# ---------------------------------------------------------------- full transient
+CODE_NS = 300.0           # one code: reset, settle, eight injects
+BEFORE_NS = 119.5         # bin read before the first inject
+AFTER_NS = 295.0          # and after the last
+INJECTS = 8
+
+
+def full_steps(path):
+    """Step of every code (mV) from the early bin of the full transient."""
     try:
-        vs = read_vs(os.path.join(folder, "trim_vs.txt"))
-        anchor_steps = read_steps(os.path.join(folder, "run.log"))
-        steps, result = figures(vs, anchor_steps)
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: expected time and bin columns")
+    time, early = data[:, 0] * 1e9, data[:, 1]
+    if time[-1] < (CODES - 1) * CODE_NS + AFTER_NS:
+        raise MeasurementError(f"{path}: the record ends before the last code")
+    starts = np.arange(CODES) * CODE_NS
+    before = np.interp(starts + BEFORE_NS, time, early)
+    after = np.interp(starts + AFTER_NS, time, early)
+    return (before - after) / INJECTS * 1e3
+
+
+def full_figures(steps):
+    if np.any(steps <= 0):
+        raise MeasurementError("a code gives no step")
+    middle = steps[32]
+    return {
+        "span_down_pct": (middle - steps.min()) / middle * 100,
+        "span_up_pct": (steps.max() - middle) / middle * 100,
+        "lsb_pct": np.max(np.abs(np.diff(steps))) / NOMINAL_STEP_MV * 100,
+        "monotonic": float(np.all(np.diff(steps) > 0)),
+        "step_code32_mv": middle,
+    }
+
+
+def main(argv):
+    full = len(argv) > 1 and argv[1] == "--full"
+    words = argv[2:] if full else argv[1:]
+    folder = words[0] if words else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        if full:
+            steps = full_steps(os.path.join(folder, "trim_full.txt"))
+            vs, result = None, full_figures(steps)
+        else:
+            vs = read_vs(os.path.join(folder, "trim_vs.txt"))
+            anchor_steps = read_steps(os.path.join(folder, "run.log"))
+            steps, result = figures(vs, anchor_steps)
     except (MeasurementError, OSError) as error:
         print(f"trim_post: {error}", file=sys.stderr)
         return 1
     for code in range(CODES):
-        print(f"# code {code:2d}: Vs {vs[code] * 1e3:8.2f} mV, step {steps[code]:.4f} mV")
+        where = "" if vs is None else f"Vs {vs[code] * 1e3:8.2f} mV, "
+        print(f"# code {code:2d}: {where}step {steps[code]:.4f} mV")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
