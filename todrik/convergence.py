@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 """Runs benches at typical as committed and refined, and tabulates them.
 
-The refined copy halves the maximum time step of every transient and sets
-the deck's reltol (its .options line) to 1e-4.  A figure is converged when
+The refined copy halves the maximum time step of every transient and
+divides the deck's reltol (its .options line) by three.  A figure is converged when
 the two runs differ by less than a tenth of its row's tolerance.
 
 Usage: python3 -m todrik.convergence [--jobs N] [--out FILE] BENCH [BENCH ...]
@@ -22,7 +22,7 @@ import tomllib
 
 CONFIG = "signoff/todrik.toml"
 FOLDER = "build/convergence"
-REFINED_RELTOL = "1e-4"
+RELTOL_FACTOR = 3.0
 
 # The tolerance that the specification's wording fixes for these figures.
 # Others take a tenth of their row's half window, or of a one-sided limit.
@@ -67,7 +67,9 @@ def refine(text, where):
             line = indent + " ".join(words)
             trans += 1
         elif re.match(r"^\s*\.options?\s", line, re.IGNORECASE) and "reltol" in line:
-            line = re.sub(r"reltol\s*=\s*\S+", f"reltol={REFINED_RELTOL}", line)
+            line = re.sub(r"reltol\s*=\s*(\S+)",
+                          lambda match: f"reltol={number(match.group(1)) / RELTOL_FACTOR:.3g}",
+                          line)
             options += 1
         lines.append(line)
     if not trans:
@@ -112,15 +114,15 @@ def toml_value(value):
     return str(value).lower() if isinstance(value, bool) else str(value)
 
 
-def simulate(config_path, bench):
+def simulate(config_path, bench, samples):
     """Figures printed by each run of a bench at typical, by run folder.
 
-    Two mismatch samples are asked for, the fewest that 'signoff sim' takes,
-    so that benches whose rows are all mismatch rows run too.
+    A bench whose rows are all mismatch rows runs only as samples, so it is
+    asked for two, the fewest that 'signoff sim' takes; others run once.
     """
     out = os.path.join(FOLDER, "runs", bench)
     subprocess.run(["signoff", "sim", config_path, bench, "--corner", "typical",
-                    "--samples", "2", "-j", "1", "--out", out],
+                    "--samples", str(samples), "-j", "1", "--out", out],
                    capture_output=True, text=True)
     runs = {}
     for folder in sorted(glob.glob(os.path.join(out, "spec", bench, "typical*"))):
@@ -181,8 +183,13 @@ def compare(config, bench, base, refined):
 
 
 def run_pair(config, refined_path, bench):
-    base = simulate(CONFIG, bench)
-    finer = simulate(refined_path, f"{bench}_refined")
+    rows = [row for row in config.get("spec", []) if row.get("figure", "").startswith(bench + ".")]
+    samples = 2 if rows and all(row.get("samples") for row in rows) else 0
+    # both at once, so that both read the same built layouts
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        base = pool.submit(simulate, CONFIG, bench, samples)
+        finer = pool.submit(simulate, refined_path, f"{bench}_refined", samples)
+        base, finer = base.result(), finer.result()
     run, base, finer = same_run(base, finer, bench)
     return [(f"{figure} ({run})" if run != "typical" else figure, *rest)
             for figure, *rest in compare(config, bench, base, finer)]
