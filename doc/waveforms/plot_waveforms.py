@@ -110,7 +110,10 @@ def write_decks(folder="build/waveforms"):
                       "v(xdut.xcomp.d1)", "v(xdut.xcomp.d2)"])
     control = f".control\nsave {nodes}\nrun\nwrdata trial.txt {nodes}\necho \"trial_written = 1\"\n"
     trial = channel[:start] + control + channel[end:]
-    trial = trial.replace(".tran 1n {stop_time}", ".tran 1n 1.3u")
+    analysis = ".tran 0.5n {stop_time} 0 0.5n"
+    if analysis not in trial:
+        raise SystemExit("benches/channel.sp no longer has the analysis this script shortens")
+    trial = trial.replace(analysis, ".tran 0.5n 1.3u 0 0.5n")
     with open(os.path.join(folder, "trial_waves.sp"), "w") as handle:
         handle.write(trial)
 
