@@ -142,6 +142,37 @@ per event.
 With a 50 ps largest step the simulated bin boundary moved by about 20 ps
 against a 10 ps step.  The boundary testbench uses 10 ps.
 
+3.5 A slow anode re-crossing the sense threshold
+------------------------------------------------
+
+One mismatch sample of the matching testbench, run at loose options,
+made 43 events for 32 firings: the anode, recharging through 200 kohm,
+crossed the sense gate's threshold a second time 12 ns after each firing.
+At converged options the front end alone made exactly one event per firing
+at 200 kohm, 1 Mohm and 5 Mohm at every corner and over 30 samples, so the
+case was not reproduced by slow recharge alone.  With 50 mV of 50 MHz
+ripple on the SPAD junction's return, standing for clock and substrate
+coupling, the old sense gate made one extra event at the 5 Mohm quench at
+typical, fast_hot and two crossing corners (frontend testbench).
+
+A keeper on the sense node, driven by its own inverter, now gives the
+input hysteresis: an event starts near 0.78 V and the input re-arms only
+below about 0.59 V (0.19 to 0.24 V of hysteresis over the corners).  The
+sense pull-down grew from 2 to 3 um to fire against the keeper without
+delay.  It costs 1 to 4 ps of delay and 14 fJ per event at typical, and
+the inject path is unchanged.  The frontend testbench keeps the ripple and
+counts every event against every firing and inject.
+
+3.6 Event width at the slow and hot crossing
+--------------------------------------------
+
+The event is 3.26 ns wide at ss, 1.71 V and 70 C (frontend testbench at
+the crossing corner ss_hot), past the 3 ns of the front end's budget, and
+was so before the keeper.  The width chain's long-channel delay moves by
+more than the 1 ns window between the fast and the slow crossings, so no
+resizing closes it; it needs a width reference that tracks process and
+temperature less.  It stays open.
+
 4. Vs path
 ==========
 
@@ -187,6 +218,23 @@ followed.
 
 Unequal finger widths in the buffer's mirrors gave 1.95 uA of tail
 current in place of 3.35 uA.  Every mirror now uses equal fingers.
+
+4.6 Replica gain under one
+--------------------------
+
+The replica follower's source moves by only 0.76 of its gate because of
+its body effect, so the first string gave a code step of 0.96 % and an
+upward span of 29 %.  The string ratios were derived again with that gain.
+
+4.7 Phase margin read from the closed loop
+------------------------------------------
+
+With the feedback wired inside the buffer, the first testbench took the
+loop gain from the closed-loop response, which read 90 degrees because the
+inverting input also reaches the output directly.  The inverting input is
+now a port of its own, tied to the output in the Vs path, and the
+testbench breaks the loop there with 1 GH and 1 F (1 H loaded the output
+at 1 kHz).  The margin is 80 degrees at typical.
 
 4.8 Vs creep in a 50 MHz burst
 ------------------------------
@@ -247,7 +295,8 @@ The reference node moved to vtarget before the auto-zero switch on its
 side had opened, which gave a trip error of -4 mV.  A three-inverter chain
 now orders the edges: reference switch to vdd33 off, auto-zero switches
 off, then the reference switch to vtarget on.  The reference node carries
-a 250 fF replica of the bin, so both inputs take the same switch charge.
+a replica of the bin's Cint (17.2 um square since the extraction), so both
+inputs take the same switch charge.
 
 5.5 Latch hysteresis
 --------------------
@@ -285,23 +334,6 @@ slow_cold into 100 fF.
 The disabled receiver drew 95 nA at fast_hot through off 2/0.15 PMOS
 devices.  A NOR with the enable and an L = 0.35 output PMOS bring it to
 7.3 nA with a delay of 1.78 ns.
-
-4.6 Replica gain under one
---------------------------
-
-The replica follower's source moves by only 0.76 of its gate because of
-its body effect, so the first string gave a code step of 0.96 % and an
-upward span of 29 %.  The string ratios were derived again with that gain.
-
-4.7 Phase margin read from the closed loop
-------------------------------------------
-
-With the feedback wired inside the buffer, the first testbench took the
-loop gain from the closed-loop response, which read 90 degrees because the
-inverting input also reaches the output directly.  The inverting input is
-now a port of its own, tied to the output in the Vs path, and the
-testbench breaks the loop there with 1 GH and 1 F (1 H loaded the output
-at 1 kHz).  The margin is 80 degrees at typical.
 
 6. Channel testbenches
 ======================
