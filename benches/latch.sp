@@ -12,6 +12,9 @@ vdd18 vdd18 0 {vdd}
 vdd33 vdd33 0 {vdd33}
 vss   vss   0 0
 
+* the latch's own supply, so that its energy is measured apart from the drivers
+vlatch vdd_latch 0 {vdd}
+
 * Vs through the buffer's output resistance and decoupling
 vvs  vs_source 0 0.45
 rvs  vs_source vs 1k
@@ -48,7 +51,7 @@ cw_event event vss 4f
 xclocks phi phib gating_clocks
 
 * ---------------------------------------------------------------- latch
-xdut event phi phib sel_early sel_late discharge vdd18 vss latch
+xdut event phi phib sel_early sel_late discharge vdd_latch vss latch
 
 * ---------------------------------------------------------------- counter loads
 * each select drives its counter's transfer gate M1, and discharge both M2
@@ -71,8 +74,8 @@ cw_discharge discharge vss 16f
 
 .control
 set num_threads=1
-save v(fire) v(event) v(sel_early) v(sel_late) v(discharge) v(vdd18)
-save v(xdut.grant_early) v(xdut.grant_late)
+save v(fire) v(event) v(sel_early) v(sel_late) v(discharge) v(vdd18) v(vdd_latch)
+save v(xdut.grant_early) v(xdut.grant_late) vlatch#branch
 
 * ---------------------------------------------------------------- driver delay
 tran 5p 24n 0 10p
@@ -162,6 +165,13 @@ while k < 5
   let k = k + 1
 end
 
+* Events 1 to 4 fall in two clock periods, and the first period, which has
+* no event, stands for the idle energy of each of them.
+let power = -vlatch#branch * v(vdd_latch)
+meas tran busy_j integ power from=20n to=60n
+meas tran idle_j integ power from=0 to=20n
+let energy = (busy_j - 2 * idle_j) / 4 * 1e12
+
 let worst = vecmax(resolve)
 let near = resolve[4]
 let decided = vecmax(decide)
@@ -173,6 +183,7 @@ echo "sel_early_width_ns = $&early_width"
 echo "sel_late_width_ns = $&late_width"
 echo "discharge_lead_ps = $&lead"
 echo "wrong_selects = $&wrong"
+echo "energy_pj = $&energy"
 .endc
 
 .end

@@ -7,7 +7,7 @@ snap internal
 
 # ---------------------------------------------------------------- floorplan
 # Two tiers share the vdd18 rail in the middle.  Tier A (below) holds the
-# StrongARM and the idle NOR, tier B (above, mirrored) the select logic.  In
+# StrongARM and the idle NOR, tier B (above) the select logic.  In
 # each tier an NMOS row faces a PMOS row across the gate channel CG, and the
 # drains and sources reach their own channels (CN, CP) on metal1.  Channels
 # carry metal2 tracks, and metal3 columns join them.
@@ -129,7 +129,7 @@ proc tier {name offset} {
 }
 
 proc put {spec x} {
-    global geometry kind tier n_top_a p_bottom_a p_top_b n_bottom_b terminal nets devices
+    global geometry kind tier n_top_a p_bottom_a p_top_b n_bottom_b terminal nets devices pmos_span
     lassign $spec name cell gate left right
     lassign $geometry(${cell}_$tier) diffusion contact pad
     set dx [expr {$x - ([lindex $diffusion 0] + [lindex $diffusion 2]) / 2.0}]
@@ -149,6 +149,9 @@ proc put {spec x} {
     set terminal($name.right) [list [expr {[lindex $contact 2] - 0.085 + $dx}] $bottom $up $side]
     set terminal($name.gate)  [list $x $pad_y $pad_y gate]
     set nets($name) [list $gate $left $right $tier $kind($cell) $side]
+    if {$kind($cell) eq "p"} {
+        lappend pmos_span($tier) [list [expr {[lindex $diffusion 0] + $dx}] [expr {[lindex $diffusion 2] + $dx}]]
+    }
     lappend devices $name
 }
 
@@ -166,6 +169,12 @@ proc column {nspec pspec} {
         put $pspec $x
         set p_edge [expr {$x + [half [lindex $pspec 1]] + $gap}]
     }
+}
+
+proc skip {width} {
+    global n_edge p_edge
+    set n_edge [expr {max($n_edge, $p_edge) + $width}]
+    set p_edge $n_edge
 }
 
 # idle NOR and discharge drivers, then the StrongARM mirrored about its centre
@@ -193,26 +202,32 @@ column {MINN_1  npair phib          tail          x2}                 -
 column {DUMMY_2 npair vss           vss           vss}                -
 column {MTAIL_2 n200  event         tail          vss}                -
 
-# select logic around the enable delay
+# select logic: the two select drivers above the idle NOR, their NANDs, the
+# enable delay, then the grant inverters and the cross-coupled grant gates.
+# Each early device and its late twin are alike and one or two columns apart.
 #       name    cell  gate          left          right                name   cell gate          left          right
 tier B 1.5
-column -                                                              {MPSE_1 p150 sel_early_n   sel_early     vdd18}
+column -                                                              {MPSE_1 p150 sel_early_n   vdd18         sel_early}
 column {MNSE    n150  sel_early_n   sel_early     vss}                {MPSE_2 p150 sel_early_n   sel_early     vdd18}
-column {MFNE    n042  grant_early_n vss           grant_early}        {MFPE   p150 grant_early_n grant_late_n  grant_early}
-column {MNAMXE  n200  req_early     grant_early_n n_MXE}              {MPAMXE p100 req_early     grant_early_n vdd18}
-column {MNBMXE  n200  grant_late_n  n_MXE         vss}                {MPBMXE p100 grant_late_n  vdd18         grant_early_n}
+column -                                                              {MPSL_1 p150 sel_late_n    vdd18         sel_late}
+column {MNSL    n150  sel_late_n    sel_late      vss}                {MPSL_2 p150 sel_late_n    sel_late      vdd18}
 column {MNASE   n200  grant_early   sel_early_n   n_SE}               {MPASE  p200 grant_early   sel_early_n   vdd18}
 column {MNBSE   n200  discharge_off n_SE          vss}                {MPBSE  p200 discharge_off vdd18         sel_early_n}
+column {MNASL   n200  grant_late    sel_late_n    n_SL}               {MPASL  p200 grant_late    sel_late_n    vdd18}
+column {MNBSL   n200  discharge_off n_SL          vss}                {MPBSL  p200 discharge_off vdd18         sel_late_n}
 column {MNEN1   n042  discharge     enable_a      vss}                {MPEN1  p100 discharge     enable_a      vdd18}
 column {MNEN2   nlong enable_a      vss           enable_b}           {MPEN2  p100 enable_a      enable_b      vdd18}
 column {MNEN3   n042  enable_b      vss           discharge_off}      {MPEN3  p100 enable_b      vdd18         discharge_off}
-column {MNBSL   n200  discharge_off vss           n_SL}               {MPBSL  p200 discharge_off sel_late_n    vdd18}
-column {MNASL   n200  grant_late    n_SL          sel_late_n}         {MPASL  p200 grant_late    vdd18         sel_late_n}
-column {MNBMXL  n200  grant_early_n vss           n_MXL}              {MPBMXL p100 grant_early_n grant_late_n  vdd18}
-column {MNAMXL  n200  req_late      n_MXL         grant_late_n}       {MPAMXL p100 req_late      vdd18         grant_late_n}
+
+# The req_late column rises between the enable delay and the grant
+# inverters, so a gap keeps the grant_late column 0.3 um clear of it.
+skip 1.10
 column {MFNL    n042  grant_late_n  grant_late    vss}                {MFPL   p150 grant_late_n  grant_late    grant_early_n}
-column {MNSL    n150  sel_late_n    vss           sel_late}           {MPSL_2 p150 sel_late_n    vdd18         sel_late}
-column -                                                              {MPSL_1 p150 sel_late_n    vdd18         sel_late}
+column {MFNE    n042  grant_early_n grant_early   vss}                {MFPE   p150 grant_early_n grant_early   grant_late_n}
+column {MNAMXE  n200  req_early     grant_early_n n_MXE}              {MPAMXE p100 req_early     grant_early_n vdd18}
+column {MNBMXE  n200  grant_late_n  n_MXE         vss}                {MPBMXE p100 grant_late_n  vdd18         grant_early_n}
+column {MNAMXL  n200  req_late      grant_late_n  n_MXL}              {MPAMXL p100 req_late      grant_late_n  vdd18}
+column {MNBMXL  n200  grant_early_n n_MXL         vss}                {MPBMXL p100 grant_early_n vdd18         grant_late_n}
 
 set x_left  -0.80
 set x_right [expr {max($right_edge, $n_edge, $p_edge) - $gap + 0.80}]
@@ -229,7 +244,27 @@ proc rail {y tap contact} {
 rail 0.0         psd psc
 rail $vdd_bottom nsd nsc
 rail $vss_bottom psd psc
-rect nwell $x_left [expr {$p_bottom_a - 0.60}] $x_right [expr {$p_top_b + 0.60}]
+
+# n-well over both PMOS rows and the tap, less the stretches of tier A
+# without PMOS, which would only add well capacitance to vdd18.  The edges
+# follow the generators' own well, 0.5 um past the gate side of each PMOS.
+set well_low  [expr {$p_bottom_a - 0.50}]
+set well_high [expr {$p_top_b + 0.50}]
+set tap_low   [expr {$vdd_bottom - 0.08}]
+rect nwell $x_left $well_low $x_right $well_high
+
+proc notch {x1 x2} {
+    global well_low tap_low
+    box values [grid $x1]um [grid $well_low]um [grid $x2]um [grid $tap_low]um
+    erase nwell
+}
+set edge $x_left
+foreach span [lsort -real -index 0 $pmos_span(A)] {
+    lassign $span low high
+    if {$low - 0.18 - $edge >= 1.27} {notch $edge [expr {$low - 0.18}]}
+    set edge [expr {max($edge, $high + 0.18)}]
+}
+if {$x_right > $edge} {notch $edge $x_right}
 foreach x [list [expr {$x_left + 0.30}] [expr {$x_right - 0.30}]] {
     via1 $x [expr {$rail / 2}]
     via1 $x [expr {$vss_bottom + $rail / 2}]
@@ -333,69 +368,67 @@ wire discharge     CG_B 0 {MNEN1.gate MPEN1.gate} {MNDIS2.left}
 wire discharge_n   CN_A 0 {MNDIS1.left} {MNDIS1.left}
 wire discharge_n   CG_A 0 {MNDIS2.gate MPDIS2.gate} {MNDIS1.left}
 wire discharge_n   CP_A 0 {MPDIS1.left} {MNDIS1.left}
-wire discharge_off CP_B 1 {MPEN3.right} {MNEN3.right}
-wire discharge_off CG_B 4 {MNBSE.gate MNBSL.gate MPBSE.gate MPBSL.gate} {MNEN3.right}
-wire discharge_off CN_B 0 {MNEN3.right} {MNEN3.right}
-wire enable_a      CP_B 1 {MPEN1.left} {MNEN1.left}
-wire enable_a      CG_B 5 {MNEN2.gate MPEN2.gate} {MNEN1.left}
+wire discharge_off CP_B 0 {MPEN3.right} {MNEN3.gate}
+wire discharge_off CG_B 1 {MNBSE.gate MPBSE.gate MNBSL.gate MPBSL.gate} {MNEN3.gate}
+wire discharge_off CN_B 0 {MNEN3.right} {MNEN3.gate}
+wire enable_a      CP_B 0 {MPEN1.left} {MNEN1.left}
+wire enable_a      CG_B 2 {MNEN2.gate MPEN2.gate} {MNEN1.left}
 wire enable_a      CN_B 0 {MNEN1.left} {MNEN1.left}
-wire enable_b      CP_B 1 {MPEN2.left} {MPEN2.left}
-wire enable_b      CG_B 0 {MNEN3.gate MPEN3.gate} {MPEN2.left}
+wire enable_b      CP_B 0 {MPEN2.left} {MNEN2.right}
+wire enable_b      CG_B 0 {MNEN3.gate MPEN3.gate} {MNEN2.right}
 wire event         CG_A 1 {MN0DIS.gate MP0DIS.gate MRA.gate MRB.gate MRX1.gate MRX2.gate MTAIL_1.gate MTAIL_2.gate} {MN0DIS.gate}
 wire event         CG_A 4 {MRA.gate MRB.gate} {}
-wire grant_early   CP_B 3 {MFPE.right} {MNASE.gate}
-wire grant_early   CG_B 4 {MNASE.gate MPASE.gate} {MNASE.gate}
-wire grant_early   CN_B 1 {MFNE.right} {MNASE.gate}
-wire grant_early_n CP_B 2 {MFPL.right} {MFPL.right}
-wire grant_early_n CP_B 4 {MPAMXE.left MPBMXE.right} {MNAMXE.left}
-wire grant_early_n CG_B 1 {MFNE.gate MFPE.gate MNBMXL.gate MPBMXL.gate} {MNAMXE.left MFPL.right}
-wire grant_early_n CN_B 2 {MNAMXE.left} {MNAMXE.left}
-wire grant_late    CP_B 3 {MFPL.left} {16.895}
-wire grant_late    CG_B 0 {MNASL.gate MPASL.gate} {16.895}
-wire grant_late    CN_B 2 {MFNL.left} {16.895}
-wire grant_late_n  CP_B 2 {MFPE.left} {MNBMXE.gate}
-wire grant_late_n  CP_B 2 {MPAMXL.right MPBMXL.left} {MNAMXL.right}
-wire grant_late_n  CG_B 3 {MFNL.gate MFPL.gate MNBMXE.gate MPBMXE.gate} {MNBMXE.gate MNAMXL.right}
-wire grant_late_n  CN_B 3 {MNAMXL.right} {MNAMXL.right}
+wire grant_early   CP_B 0 {MFPE.left} {MFNE.left}
+wire grant_early   CG_B 3 {MNASE.gate MPASE.gate} {MFNE.left}
+wire grant_early   CN_B 0 {MFNE.left} {MFNE.left}
+wire grant_early_n CP_B 1 {MFPL.right MPAMXE.left MPBMXE.right} {MNAMXE.left}
+wire grant_early_n CG_B 2 {MFNE.gate MFPE.gate MNBMXL.gate MPBMXL.gate} {MNAMXE.left}
+wire grant_early_n CN_B 0 {MNAMXE.left} {MNAMXE.left}
+wire grant_late    CP_B 0 {MFPL.left} {MFNL.left}
+wire grant_late    CG_B 4 {MNASL.gate MPASL.gate} {MFNL.left}
+wire grant_late    CN_B 0 {MFNL.left} {MFNL.left}
+wire grant_late_n  CP_B 2 {MFPE.right MPAMXL.left MPBMXL.right} {MNAMXL.left}
+wire grant_late_n  CG_B 0 {MFNL.gate MFPL.gate MNBMXE.gate MPBMXE.gate} {MNAMXL.left}
+wire grant_late_n  CN_B 0 {MNAMXL.left} {MNAMXL.left}
 wire idle          CN_A 0 {MN0DIS.left MN1DIS.left MN2DIS.right} {1.995}
 wire idle          CG_A 1 {MNDIS1.gate MPDIS1.gate} {1.995}
 wire idle          CP_A 0 {MP2DIS.right} {1.995}
-wire n_MXE         CN_B 3 {MNAMXE.right MNBMXE.left} {}
-wire n_MXL         CN_B 0 {MNAMXL.left MNBMXL.right} {}
-wire n_SE          CN_B 2 {MNASE.right MNBSE.left} {}
-wire n_SL          CN_B 0 {MNASL.left MNBSL.right} {}
-wire oa            CN_A 2 {MXNA.right} {{MXNA.gate MXNA.right}}
+wire n_MXE         CN_B 1 {MNAMXE.right MNBMXE.left} {}
+wire n_MXL         CN_B 1 {MNAMXL.right MNBMXL.left} {}
+wire n_SE          CN_B 1 {MNASE.right MNBSE.left} {}
+wire n_SL          CN_B 1 {MNASL.right MNBSL.left} {}
+wire oa            CN_A 1 {MXNA.right} {{MXNA.gate MXNA.right}}
 wire oa            CG_A 2 {MNREQE.gate MPREQE.gate MXNB.gate MXPB.gate} {{MXNA.gate MXNA.right}}
 wire oa            CP_A 1 {MRA.right MXPA.right} {{MXNA.gate MXNA.right}}
-wire ob            CN_A 2 {MXNB.left} {{MXNB.left MXNB.gate}}
+wire ob            CN_A 1 {MXNB.left} {{MXNB.left MXNB.gate}}
 wire ob            CG_A 3 {MNREQL.gate MPREQL.gate MXNA.gate MXPA.gate} {{MXNB.left MXNB.gate}}
 wire ob            CP_A 1 {MRB.left MXPB.left} {{MXNB.left MXNB.gate}}
 wire p0_DIS        CP_A 1 {MP0DIS.left MP1DIS.left} {}
 wire p1_DIS        CP_A 2 {MP1DIS.right MP2DIS.left} {}
 wire phi           CG_A 0 {MINP_1.gate MINP_2.gate MINP_3.gate MINP_4.gate} {MINP_2.gate}
 wire phib          CG_A 0 {MINN_1.gate MINN_2.gate MINN_3.gate MINN_4.gate} {MINN_2.gate}
-wire req_early     CN_A 2 {MNREQE.left} {MNREQE.left}
+wire req_early     CN_A 1 {MNREQE.left} {MNREQE.left}
 wire req_early     CP_A 0 {MPREQE.left} {MNREQE.left}
-wire req_early     CG_B 2 {MNAMXE.gate MPAMXE.gate} {MNREQE.left}
-wire req_late      CN_A 2 {MNREQL.right} {MNREQL.right}
+wire req_early     CG_B 5 {MNAMXE.gate MPAMXE.gate} {MNREQE.left}
+wire req_late      CN_A 1 {MNREQL.right} {MNREQL.right}
 wire req_late      CP_A 0 {MPREQL.right} {MNREQL.right}
-wire req_late      CG_B 2 {MNAMXL.gate MPAMXL.gate} {MNREQL.right}
-wire sel_early     CG_A 0 {MN1DIS.gate MP1DIS.gate} {MNSE.left}
-wire sel_early     CP_B 0 {MPSE_1.left MPSE_2.left} {MNSE.left}
-wire sel_early     CN_B 1 {MNSE.left} {MNSE.left}
-wire sel_early_n   CP_B 1 {MPASE.left MPBSE.right} {MPSE_1.gate}
-wire sel_early_n   CG_B 1 {MNSE.gate MPSE_1.gate MPSE_2.gate} {MPSE_1.gate}
-wire sel_early_n   CN_B 0 {MNASE.left} {MPSE_1.gate}
-wire sel_late      CG_A 0 {MN2DIS.gate MP2DIS.gate} {MN2DIS.gate}
-wire sel_late      CP_B 0 {MPSL_1.right MPSL_2.right} {MN2DIS.gate MNSL.right}
-wire sel_late      CN_B 0 {MNSL.right} {MNSL.right}
-wire sel_late_n    CP_B 1 {MPASL.right MPBSL.left} {MPSL_1.gate}
-wire sel_late_n    CG_B 0 {MNSL.gate MPSL_1.gate MPSL_2.gate} {MPSL_1.gate}
-wire sel_late_n    CN_B 1 {MNASL.right} {MPSL_1.gate}
+wire req_late      CG_B 1 {MNAMXL.gate MPAMXL.gate} {MNREQL.right}
+wire sel_early     CG_A 3 {MN1DIS.gate MP1DIS.gate} {MNSE.left}
+wire sel_early     CP_B 0 {MPSE_1.right MPSE_2.left} {MNSE.left}
+wire sel_early     CN_B 0 {MNSE.left} {MNSE.left}
+wire sel_early_n   CP_B 0 {MPASE.left MPBSE.right} {MNASE.left}
+wire sel_early_n   CG_B 1 {MNSE.gate MPSE_1.gate MPSE_2.gate} {MNASE.left}
+wire sel_early_n   CN_B 0 {MNASE.left} {MNASE.left}
+wire sel_late      CG_A 3 {MN2DIS.gate MP2DIS.gate} {MPSL_1.right}
+wire sel_late      CP_B 0 {MPSL_1.right MPSL_2.left} {MPSL_1.right}
+wire sel_late      CN_B 0 {MNSL.left} {MPSL_1.right}
+wire sel_late_n    CP_B 0 {MPASL.left MPBSL.right} {MNASL.left}
+wire sel_late_n    CG_B 2 {MNSL.gate MPSL_1.gate MPSL_2.gate} {MNASL.left}
+wire sel_late_n    CN_B 0 {MNASL.left} {MNASL.left}
 wire tail          CN_A 0 {MINN_1.left MINN_2.right MINN_3.left MINN_4.right MINP_1.right MINP_2.left MINP_3.right MINP_4.left MTAIL_1.right MTAIL_2.left} {}
-wire x1            CN_A 1 {MINP_1.left MINP_2.right MINP_3.left MINP_4.right MXNA.left} {MRX1.right}
+wire x1            CN_A 2 {MINP_1.left MINP_2.right MINP_3.left MINP_4.right MXNA.left} {MRX1.right}
 wire x1            CP_A 0 {MRX1.right} {MRX1.right}
-wire x2            CN_A 1 {MINN_1.right MINN_2.left MINN_3.right MINN_4.left MXNB.right} {MRX2.left}
+wire x2            CN_A 2 {MINN_1.right MINN_2.left MINN_3.right MINN_4.left MXNB.right} {MRX2.left}
 wire x2            CP_A 0 {MRX2.left} {MRX2.left}
 
 # ---------------------------------------------------------------- columns
