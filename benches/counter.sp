@@ -57,8 +57,9 @@ cres_bin res_bin 0 2f
 .ic v(res_bin)={vdd33-0.192}
 
 * Each transfer moves the 3.3 V bin by 0.2 % of its level, so reltol is
-* 3e-4: at 1e-3 the step came out 1 % high.
-.options reltol=3e-4 trtol=1
+* 1e-4: at 1e-3 the step came out 1 % high, and at 3e-4 a single transfer
+* still moved by 0.5 %.
+.options reltol=1e-4 trtol=1
 
 .control
 save v(bin) v(res_bin) v(xdut.cp) v(sel) v(vdd33) v(vdd18)

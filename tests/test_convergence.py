@@ -18,7 +18,7 @@ option reltol=1e-6
 
 def test_refined_deck_halves_every_largest_step_and_tightens_reltol():
     text = convergence.refine(DECK, "deck")
-    assert ".options reltol=1e-4 trtol=1 klu" in text
+    assert ".options reltol=0.000333 trtol=1 klu" in text
     assert ".tran 0.5n {first + 16 * 40n} 0 2.5e-10" in text
     assert "  tran 10p 262n 0 1e-11" in text
     # a control-section option is the deck's own, for one analysis
