@@ -150,16 +150,16 @@ def rate_schedule():
     """Burst of 32 injects, isolated SPAD events, then Poisson SPAD events,
     each from a reset bin."""
     rng = random.Random(SEED + 2)
-    injects = [(cycle * PERIOD + RISE_CROSSING + 1.5, "burst") for cycle in range(10, 42)]
+    injects = [(cycle * PERIOD + RISE_CROSSING + 1.5, "burst") for cycle in range(3, 35)]
 
-    isolated, cycle = [], 50
+    isolated, cycle = [], 43
     for _ in range(8):
         isolated.append((window_start(cycle, "early") + rng.uniform(0.0, WINDOW), "isolated"))
         cycle += 5
     poisson_start = (cycle + 5) * PERIOD
     photons, stop = poisson_firings(rng, poisson_start, "early", 24, "poisson")
 
-    params = {"burst_start": injects[0][0] - 1.5, "isolated_reset": 50 * PERIOD - 90.0,
+    params = {"burst_start": injects[0][0] - 1.5, "isolated_reset": 43 * PERIOD - 90.0,
               "poisson_reset": poisson_start - 90.0, "stop_time": stop + 20.0}
     return injects, isolated + photons, params
 

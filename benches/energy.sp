@@ -9,16 +9,17 @@
 .include $ROOT/benches/clocks.spice
 
 * Every analog block but the receiver and the comparator, after calibration.
-* 64 early avalanches at 25 MHz from 1 us fill the burst window (1 us to
-* 3.56 us); the idle window of the same length follows (3.6 us to 6.16 us).
+* 32 early avalanches at 25 MHz from 0.2 us fill the burst window (0.2 us
+* to 1.48 us); the idle window of the same length follows (1.52 us to
+* 2.8 us).
 * The SPAD and clock sources lie outside the rails that are measured.
 
 vdd18  vdd18 0 {vdd}
 vdd33  vdd33 0 {vdd33}
 xclocks phi phib gating_clocks
 
-vfire  fire_all 0 pulse(0 1 1.0041875u 50p 50p 0.5n 40n)
-vgate  gate     0 pulse(0 1 1u 1n 1n 2.56u 100u)
+vfire  fire_all 0 pulse(0 1 0.2041875u 50p 50p 0.5n 40n)
+vgate  gate     0 pulse(0 1 0.2u 1n 1n 1.28u 100u)
 bfire  fire 0 v = v(fire_all) * v(gate)
 xspad  spad fire spad_bench
 
@@ -30,7 +31,7 @@ xb3 0    0 0 vdd18 vdd18 code3 sky130_fd_sc_hd__buf_2
 xb2 0    0 0 vdd18 vdd18 code2 sky130_fd_sc_hd__buf_2
 xb1 0    0 0 vdd18 vdd18 code1 sky130_fd_sc_hd__buf_2
 xb0 0    0 0 vdd18 vdd18 code0 sky130_fd_sc_hd__buf_2
-vreset reset_src 0 pwl(0 {vdd} 500n {vdd} 500.2n 0)
+vreset reset_src 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 xrst   reset_src 0 0 vdd18 vdd18 reset_lv sky130_fd_sc_hd__buf_2
 xup_e  reset_lv rst_early rst_early_b vdd18 vdd33 0 level_up
 xup_l  reset_lv rst_late  rst_late_b  vdd18 vdd33 0 level_up
@@ -52,15 +53,15 @@ xload_rx   ib_rx   ib_rx   0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 p
 
 .options reltol=1e-3 trtol=1 klu
 
-.tran 0.5n 6.2u 0 0.5n
+.tran 0.5n 2.8u 0 0.5n
 
 .control
 save vdd18#branch vdd33#branch v(vdd18) v(vdd33)
 run
 let power = -(vdd18#branch * v(vdd18) + vdd33#branch * v(vdd33))
-meas tran burst_j integ power from=1u to=3.56u
-meas tran idle_j  integ power from=3.6u to=6.16u
-let event_pj = (burst_j - idle_j) / 64 * 1e12
+meas tran burst_j integ power from=0.2u to=1.48u
+meas tran idle_j  integ power from=1.52u to=2.8u
+let event_pj = (burst_j - idle_j) / 32 * 1e12
 echo "event_pj = $&event_pj"
 .endc
 .end

@@ -11,7 +11,7 @@
 * 8 early and 8 late avalanches, each 4 ns after its crossing and 30 ns
 * after the one before, so both bins see the same interval and Vs recovery.
 * The bins are read 5 ns before the first and 25 ns after the last.
-.param first=200n count=8
+.param first=80n count=8
 
 vdd18  vdd18 0 {vdd}
 vdd33  vdd33 0 {vdd33}
@@ -29,7 +29,7 @@ xb3 0    0 0 vdd18 vdd18 code3 sky130_fd_sc_hd__buf_2
 xb2 0    0 0 vdd18 vdd18 code2 sky130_fd_sc_hd__buf_2
 xb1 0    0 0 vdd18 vdd18 code1 sky130_fd_sc_hd__buf_2
 xb0 0    0 0 vdd18 vdd18 code0 sky130_fd_sc_hd__buf_2
-vreset reset_src 0 pwl(0 {vdd} 150n {vdd} 150.2n 0)
+vreset reset_src 0 pwl(0 {vdd} 40n {vdd} 40.2n 0)
 xrst   reset_src 0 0 vdd18 vdd18 reset_lv sky130_fd_sc_hd__buf_2
 xup_e  reset_lv rst_early rst_early_b vdd18 vdd33 0 level_up
 xup_l  reset_lv rst_late  rst_late_b  vdd18 vdd33 0 level_up

@@ -28,7 +28,7 @@ xb0 0    0 0 vdd18 vdd18 code0 sky130_fd_sc_hd__buf_2
 * at Poisson intervals.  Both bins are reset before each part.
 vinject inject_src 0 pulse(0 {vdd} {burst_start + 1.5n} 100p 100p 9.9n 20n 32)
 xinj    inject_src 0 0 vdd18 vdd18 inject sky130_fd_sc_hd__buf_2
-vreset  reset_src 0 pwl(0 {vdd} 180n {vdd} 180.2n 0
+vreset  reset_src 0 pwl(0 {vdd} 40n {vdd} 40.2n 0
 +                       {isolated_reset} 0 {isolated_reset + 0.2n} {vdd}
 +                       {isolated_reset + 80n} {vdd} {isolated_reset + 80.2n} 0
 +                       {poisson_reset} 0 {poisson_reset + 0.2n} {vdd}

@@ -8,7 +8,7 @@
 .include $ROOT/benches/clocks.spice
 
 * Vs is swept over every code at DC.  The step is simulated in transient at
-* codes 0, 32 and 63 (8 injects at 50 MHz after 200 ns of reset), and
+* codes 0, 32 and 63 (8 injects at 50 MHz after 40 ns of reset), and
 * todrik/trim_post.py places the other codes on it by their Vs.
 
 vdd18  vdd18 0 {vdd}
@@ -33,9 +33,11 @@ xb4 bit4 0 0 vdd18 vdd18 code4 sky130_fd_sc_hd__buf_2
 xb5 bit5 0 0 vdd18 vdd18 code5 sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- reset and inject
-* inject rises 1.5 ns after each PHI crossing from 200 ns, eight times
-vreset  reset_src 0 pwl(0 {vdd} 180n {vdd} 180.1n 0)
-vinject inject_src 0 pulse(0 {vdd} 201.6875n 100p 100p 9.9n 20n 8)
+* Each transient starts from the operating point at its code, so Vs has
+* settled and the bins need only their reset.  Inject rises 1.5 ns after
+* each PHI crossing from 60 ns, eight times.
+vreset  reset_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+vinject inject_src 0 pulse(0 {vdd} 61.6875n 100p 100p 9.9n 20n 8)
 xrst   reset_src 0 0 vdd18 vdd18 reset_lv sky130_fd_sc_hd__buf_2
 xinj   inject_src 0 0 vdd18 vdd18 inject sky130_fd_sc_hd__buf_2
 xup_e  reset_lv rst_early rst_early_b vdd18 vdd33 0 level_up
@@ -73,31 +75,31 @@ save v(vs) v(vcap_early)
 
 * steps at the ends and the middle of the range
 alter vcode dc = 0
-tran 0.5n 370n 0 0.5n
-meas tran before0 find v(vcap_early) at=198n
-meas tran after0  find v(vcap_early) at=365n
+tran 0.5n 230n 0 0.5n
+meas tran before0 find v(vcap_early) at=58n
+meas tran after0  find v(vcap_early) at=225n
 let step0 = (before0 - after0) / 8 * 1000
 echo "step_code0_mv = $&step0"
 
 alter vcode dc = 32
-tran 0.5n 370n 0 0.5n
-meas tran before32 find v(vcap_early) at=198n
-meas tran after32  find v(vcap_early) at=365n
+tran 0.5n 230n 0 0.5n
+meas tran before32 find v(vcap_early) at=58n
+meas tran after32  find v(vcap_early) at=225n
 let step32 = (before32 - after32) / 8 * 1000
 echo "step_code32_mv = $&step32"
 
 alter vcode dc = 63
-tran 0.5n 370n 0 0.5n
-meas tran before63 find v(vcap_early) at=198n
-meas tran after63  find v(vcap_early) at=365n
+tran 0.5n 230n 0 0.5n
+meas tran before63 find v(vcap_early) at=58n
+meas tran after63  find v(vcap_early) at=225n
 let step63 = (before63 - after63) / 8 * 1000
 echo "step_code63_mv = $&step63"
 
 * Vs at every code
 * Adjacent codes differ by under 1 % of Vs, so the sweep is solved to
-* reltol = 1e-6: at the transient's 1e-3 the buffer output wandered by up to
-* 0.9 mV from code to code.  It runs last, so the transients keep theirs.
-option reltol=1e-6
+* reltol = 1e-5: at 1e-3 the buffer output wandered by up to 0.9 mV from
+* code to code.  It runs last, so the transients keep their own reltol.
+option reltol=1e-5
 dc vcode 0 63 1
 wrdata trim_vs.txt v(vs)
 
