@@ -22,17 +22,20 @@ FIRE_WIDTH = 0.5              # ns, avalanche until quench
 CLEARANCE = 2.0               # ns
 WINDOW = PERIOD / 2 - 2 * CLEARANCE
 
-# A window is 6 ns, shorter than the SPAD's dead time, so it holds one event
-# at most.  Firings at this mean per window count 0.5 events a cycle: 25 MHz.
-FIRINGS_PER_WINDOW = math.log(2.0)
+# The front end re-arms once the anode has recharged below its lower
+# threshold, 16 to 20 ns after a firing at the corners.  One firing a window
+# on average counts 25 MHz of events for a 20 ns dead time, and a schedule
+# runs until its counts are certain for a dead time of up to DEAD_TIME.
+FIRINGS_PER_WINDOW = 1.0
+DEAD_TIME = 22.0              # ns
 
 # ---------------------------------------------------------------- timelines
 CHANNEL = {
     "reset_rise": 5.0, "reset_fall": 105.0,
     "count_start": 5800.0,        # after cal_done and the idle window
     "early_counts": 66,           # 64 needed, two spare
-    "late_counts": 12,
-    "stop_after_read": 300.0,
+    "late_counts": 8,
+    "stop_after_read": 200.0,
 }
 FRAME = {
     "reset_rise": 5.0, "reset_fall": 105.0,
@@ -52,19 +55,20 @@ def window_start(cycle, half):
 def poisson_firings(rng, start, half, events_wanted, kind):
     """Firings at random phases inside one half of each cycle from 'start'.
 
-    Returns the firings and the time after the last window used.  The number
-    of firings in a window is Poisson; the first one of a window makes the
-    event, later ones fall in the SPAD's dead time.
+    The number of firings in a window is Poisson.  Firings go on until
+    'events_wanted' of them fall at least DEAD_TIME after the last such
+    one, so that many events are made whatever the dead time up to that.
+    Returns the firings and the time after the last window used.
     """
-    firings = []
+    firings, counted, last = [], 0, -math.inf
     cycle = math.ceil(start / PERIOD)
-    windows_with_events = 0
-    while windows_with_events < events_wanted:
+    while counted < events_wanted:
         count = poisson(rng, FIRINGS_PER_WINDOW)
         begin = window_start(cycle, half)
         for phase in sorted(rng.uniform(0.0, WINDOW) for _ in range(count)):
             firings.append((begin + phase, kind))
-        windows_with_events += count > 0
+            if begin + phase - last >= DEAD_TIME:
+                counted, last = counted + 1, begin + phase
         cycle += 1
     return firings, cycle * PERIOD
 
@@ -88,7 +92,7 @@ def calibration_firings(rng, end):
 def crossing_firings(start):
     """Firings at and near both crossings: either bin, but exactly one."""
     firings = []
-    offsets = [-0.3, -0.15, -0.075, -0.025, 0.0, 0.025, 0.075, 0.15, 0.3, 0.0]
+    offsets = [-0.075, 0.0, 0.025, 0.075]
     cycle = math.ceil(start / PERIOD) + 1
     for index, offset in enumerate(offsets):
         crossing = RISE_CROSSING if index % 2 == 0 else FALL_CROSSING
