@@ -43,7 +43,7 @@ FRAME = {
     "early_counts": 8,
     "frame2_reset": 5800.0,       # reset with cal_start low keeps the trim
     "frame2_counts": 20,
-    "stop_after_read": 500.0,
+    "stop_after_read": 620.0,
 }
 
 

@@ -90,8 +90,9 @@ echo "code = $&code"
 echo "code_change = $&code_change"
 
 * ---------------------------------------------------------------- read
-* the SPAD keeps firing while read is high; the outputs must hold
-let read_mid = read_rise + 200n
+* the SPAD keeps firing while read is high; once the followers have settled
+* (under 450 ns) the outputs must hold
+let read_mid = read_rise + 450n
 let read_end = stop_time - 1n
 meas tran out_early_mid find v(out_early) at=$&read_mid
 meas tran out_early_end find v(out_early) at=$&read_end

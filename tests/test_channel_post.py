@@ -141,3 +141,14 @@ def test_event_outside_record_fails():
     time, early, late, pulse = synthetic(events, record_end=events[-1][0] + 10.0)
     with pytest.raises(channel_post.MeasurementError):
         channel_post.measure(events, time, early, late, pulse)
+
+
+def test_options_set_the_count_and_the_schedule(tmp_path):
+    events = schedule(early=10, late=2, crossing=0, blocked=0)
+    time, early, late, pulse = synthetic(events)
+    columns = [time * 1e-9, early, time * 1e-9, late, time * 1e-9, pulse]
+    np.savetxt(tmp_path / "bins.txt", np.column_stack(columns))
+    path = tmp_path / "events.csv"
+    path.write_text("time_ns,kind\n" + "".join(f"{at},{kind}\n" for at, kind in events))
+    assert channel_post.main(["post", "--counts", "8", "--schedule", str(path), str(tmp_path)]) == 0
+    assert channel_post.main(["post", "--schedule", str(path), str(tmp_path)]) == 1

@@ -166,7 +166,8 @@ def main(argv):
         if len(words) < 2:
             print(f"channel_post: {words[0]} needs a value", file=sys.stderr)
             return 1
-        options[words.pop(0)] = words.pop(0)
+        key = words.pop(0)
+        options[key] = words.pop(0)
     folder = words[0] if words else os.environ.get("SIGNOFF_DIR", ".")
     try:
         needed = int(options["--counts"])
