@@ -28,10 +28,12 @@ xvs_path code0 code1 code2 code3 code4 code5 ib_dac ib_buf vs vdd18 vss vs_path
 xclocks phi phib gating_clocks
 
 * One avalanche every 40.025 ns, so each lands 25 ps later against the PHI
-* falling crossing (10.1875 ns + k * 40 ns).  Event 10 fires one front-end
-* latency ahead of its crossing, the first 250 ps earlier than that.
-.param latency = 0.51n
-vfire fire 0 pulse(0 1 {50.1875n - 0.25n - latency} 50p 50p 0.45n 40.025n)
+* falling crossing (10.1875 ns + k * 40 ns).  Event 16 fires one nominal
+* latency ahead of its crossing, the first 400 ps earlier than that.  The
+* drawn latch moves the flip by up to 150 ps over the corners, so the sweep
+* spans 0.8 ns and the reference steps stay clear of it.
+.param latency = 0.62n
+vfire fire 0 pulse(0 1 {50.1875n - 0.4n - latency} 50p 50p 0.45n 40.025n)
 xspad spad fire spad_bench
 
 * quiet logic inputs, each held low by a standard cell
@@ -56,7 +58,7 @@ xphoton spad inject spad_block read phi phib vs rst_early rst_early_b rst_late r
 * A 50 ps largest step keeps the run near half a minute but places the flip
 * about 15 ps late against a 10 ps step, so latency_ps is a coarse figure.
 save v(fire) v(xphoton.event) v(bin_early) v(bin_late) v(xphoton.sel_early) v(xphoton.sel_late) v(vdd18)
-tran 20p 885n 0 50p
+tran 20p 1410n 0 50p
 meas tran rail find v(vdd18) at=1n
 
 * front-end delay and event width of the first event
@@ -68,12 +70,12 @@ let frontend_delay = 1e12*(event_rise - first_fire)
 let event_width = 1e9*(event_fall - event_rise)
 
 * bin steps and select widths around each event
-let early_steps = vector(21)
-let late_steps = vector(21)
-let select_widths = vector(21)
-let fire_offset = vector(21)
+let early_steps = vector(33)
+let late_steps = vector(33)
+let select_widths = vector(33)
+let fire_offset = vector(33)
 let k = 0
-while k < 21
+while k < 33
   let rank = k + 1
   meas tran fire_time when v(fire)=0.5 rise=$&rank
   let before = fire_time - 5n
@@ -93,13 +95,13 @@ end
 
 * reference steps from the three events at each end of the sweep
 let early_reference = (early_steps[0] + early_steps[1] + early_steps[2])/3
-let late_reference = (late_steps[18] + late_steps[19] + late_steps[20])/3
+let late_reference = (late_steps[30] + late_steps[31] + late_steps[32])/3
 
 * an event is good when exactly one bin moved, by 0.8 to 1.2 of its step
 let split = 0
 let flip = 0
 let k = 0
-while k < 21
+while k < 33
   let offset = fire_offset[k]
   let early_step = early_steps[k]
   let late_step = late_steps[k]

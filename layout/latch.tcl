@@ -93,10 +93,10 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set contacts {A,n {topc 1 botc 0} A,p {topc 0 botc 1} B,n {topc 0 botc 1} B,p {topc 1 botc 0}}
 
-foreach {cell model w l} {n042 nfet 0.42 0.15  n050 nfet 0.5 0.15  n150 nfet 1.5 0.15
-                          n200 nfet 2 0.15     nlong nfet 0.42 2.4  npair nfet 2.5 0.25
-                          p050 pfet 0.5 0.15   p084 pfet 0.84 0.15  p100 pfet 1 0.15
-                          p150 pfet 1.5 0.15   p200 pfet 2 0.15     preq pfet 0.84 0.3} {
+foreach {cell model w l} {n042 nfet 0.42 0.15  n050 nfet 0.5 0.15  n100 nfet 1 0.15
+                          n150 nfet 1.5 0.15   n200 nfet 2 0.15     nlong nfet 0.42 2.4
+                          npair nfet 2.5 0.25  p050 pfet 0.5 0.15   p084 pfet 0.84 0.15
+                          p100 pfet 1 0.15     p150 pfet 1.5 0.15   preq pfet 0.42 0.3} {
     set kind($cell) [string index $model 0]
     set diffusion [expr {$kind($cell) eq "n" ? "ndiff" : "pdiff"}]
     foreach side {A B} {
@@ -182,19 +182,19 @@ proc skip {width} {
 tier A 0.0
 column {MNDIS2  n050  discharge_n   discharge     vss}                {MPDIS2 p100 discharge_n   discharge     vdd18}
 column {MNDIS1  n042  idle          discharge_n   vss}                {MPDIS1 p084 idle          discharge_n   vdd18}
-column {MN1DIS  n042  sel_early     idle          vss}                {MP1DIS p100 sel_early     p0_DIS        p1_DIS}
-column {MN2DIS  n042  sel_late      vss           idle}               {MP2DIS p100 sel_late      p1_DIS        idle}
-column {MN0DIS  n042  event         idle          vss}                {MP0DIS p100 event         p0_DIS        vdd18}
+column {MN1DIS  n042  sel_early     idle          vss}                {MP1DIS p050 sel_early     p0_DIS        p1_DIS}
+column {MN2DIS  n042  sel_late      vss           idle}               {MP2DIS p050 sel_late      p1_DIS        idle}
+column {MN0DIS  n042  event         idle          vss}                {MP0DIS p050 event         p0_DIS        vdd18}
 column {MTAIL_1 n200  event         vss           tail}               -
 column {DUMMY_1 npair vss           vss           vss}                -
 column {MINP_1  npair phi           x1            tail}               -
 column {MINP_2  npair phi           tail          x1}                 -
 column {MINP_3  npair phi           x1            tail}               {MRX1   p050 event         vdd18         x1}
 column {MINP_4  npair phi           tail          x1}                 {MRA    p050 event         vdd18         oa}
-column {MNREQE  n200  oa            req_early     vss}                {MPREQE preq oa            req_early     vdd18}
+column {MNREQE  n100  oa            req_early     vss}                {MPREQE preq oa            req_early     vdd18}
 column {MXNA    n200  ob            x1            oa}                 {MXPA   p100 ob            vdd18         oa}
 column {MXNB    n200  oa            ob            x2}                 {MXPB   p100 oa            ob            vdd18}
-column {MNREQL  n200  ob            vss           req_late}           {MPREQL preq ob            vdd18         req_late}
+column {MNREQL  n100  ob            vss           req_late}           {MPREQL preq ob            vdd18         req_late}
 column {MINN_4  npair phib          x2            tail}               {MRB    p050 event         ob            vdd18}
 column {MINN_3  npair phib          tail          x2}                 {MRX2   p050 event         x2            vdd18}
 column {MINN_2  npair phib          x2            tail}               -
@@ -211,23 +211,23 @@ column -                                                              {MPSE_1 p1
 column {MNSE    n150  sel_early_n   sel_early     vss}                {MPSE_2 p150 sel_early_n   sel_early     vdd18}
 column -                                                              {MPSL_1 p150 sel_late_n    vdd18         sel_late}
 column {MNSL    n150  sel_late_n    sel_late      vss}                {MPSL_2 p150 sel_late_n    sel_late      vdd18}
-column {MNASE   n200  grant_early   sel_early_n   n_SE}               {MPASE  p200 grant_early   sel_early_n   vdd18}
-column {MNBSE   n200  discharge_off n_SE          vss}                {MPBSE  p200 discharge_off vdd18         sel_early_n}
-column {MNASL   n200  grant_late    sel_late_n    n_SL}               {MPASL  p200 grant_late    sel_late_n    vdd18}
-column {MNBSL   n200  discharge_off n_SL          vss}                {MPBSL  p200 discharge_off vdd18         sel_late_n}
+column {MNASE   n100  grant_early   sel_early_n   n_SE}               {MPASE  p100 grant_early   sel_early_n   vdd18}
+column {MNBSE   n100  discharge_off n_SE          vss}                {MPBSE  p100 discharge_off vdd18         sel_early_n}
+column {MNASL   n100  grant_late    sel_late_n    n_SL}               {MPASL  p100 grant_late    sel_late_n    vdd18}
+column {MNBSL   n100  discharge_off n_SL          vss}                {MPBSL  p100 discharge_off vdd18         sel_late_n}
 column {MNEN1   n042  discharge     enable_a      vss}                {MPEN1  p100 discharge     enable_a      vdd18}
-column {MNEN2   nlong enable_a      vss           enable_b}           {MPEN2  p100 enable_a      enable_b      vdd18}
+column {MNEN2   nlong enable_a      vss           enable_b}           {MPEN2  p050 enable_a      enable_b      vdd18}
 column {MNEN3   n042  enable_b      vss           discharge_off}      {MPEN3  p100 enable_b      vdd18         discharge_off}
 
 # The req_late column rises between the enable delay and the grant
 # inverters, so a gap keeps the grant_late column 0.3 um clear of it.
 skip 1.10
-column {MFNL    n042  grant_late_n  grant_late    vss}                {MFPL   p150 grant_late_n  grant_late    grant_early_n}
-column {MFNE    n042  grant_early_n grant_early   vss}                {MFPE   p150 grant_early_n grant_early   grant_late_n}
-column {MNAMXE  n200  req_early     grant_early_n n_MXE}              {MPAMXE p100 req_early     grant_early_n vdd18}
-column {MNBMXE  n200  grant_late_n  n_MXE         vss}                {MPBMXE p100 grant_late_n  vdd18         grant_early_n}
-column {MNAMXL  n200  req_late      grant_late_n  n_MXL}              {MPAMXL p100 req_late      grant_late_n  vdd18}
-column {MNBMXL  n200  grant_early_n n_MXL         vss}                {MPBMXL p100 grant_early_n vdd18         grant_late_n}
+column {MFNL    n042  grant_late_n  grant_late    vss}                {MFPL   p100 grant_late_n  grant_late    grant_early_n}
+column {MFNE    n042  grant_early_n grant_early   vss}                {MFPE   p100 grant_early_n grant_early   grant_late_n}
+column {MNAMXE  n100  req_early     grant_early_n n_MXE}              {MPAMXE p100 req_early     grant_early_n vdd18}
+column {MNBMXE  n100  grant_late_n  n_MXE         vss}                {MPBMXE p100 grant_late_n  vdd18         grant_early_n}
+column {MNAMXL  n100  req_late      grant_late_n  n_MXL}              {MPAMXL p100 req_late      grant_late_n  vdd18}
+column {MNBMXL  n100  grant_early_n n_MXL         vss}                {MPBMXL p100 grant_early_n vdd18         grant_late_n}
 
 set x_left  -0.80
 set x_right [expr {max($right_edge, $n_edge, $p_edge) - $gap + 0.80}]

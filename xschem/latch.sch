@@ -217,13 +217,13 @@ C {lab_pin.sym} 820 400 0 1 {name=l52 sig_type=std_logic lab=vdd18}
 T {oa falls first when phi > phib (early)} -200 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPREQE
 L=0.3
-W=0.84
+W=0.42
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -235,13 +235,13 @@ C {lab_pin.sym} 1220 30 0 1 {name=l55 sig_type=std_logic lab=req_early}
 C {lab_pin.sym} 1220 0 0 1 {name=l56 sig_type=std_logic lab=vdd18}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 120 0 0 {name=MNREQE
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -254,13 +254,13 @@ C {lab_pin.sym} 1220 120 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {low threshold} 1180 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 0 0 0 {name=MPREQL
 L=0.3
-W=0.84
+W=0.42
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -272,13 +272,13 @@ C {lab_pin.sym} 1540 30 0 1 {name=l63 sig_type=std_logic lab=req_late}
 C {lab_pin.sym} 1540 0 0 1 {name=l64 sig_type=std_logic lab=vdd18}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 120 0 0 {name=MNREQL
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -326,13 +326,13 @@ C {lab_pin.sym} 2010 30 0 1 {name=l75 sig_type=std_logic lab=grant_early_n}
 C {lab_pin.sym} 2010 0 0 1 {name=l76 sig_type=std_logic lab=vdd18}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 120 0 0 {name=MNAMXE
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -344,13 +344,13 @@ C {lab_pin.sym} 1860 150 0 1 {name=l79 sig_type=std_logic lab=n_MXE}
 C {lab_pin.sym} 1860 120 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 240 0 0 {name=MNBMXE
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -398,13 +398,13 @@ C {lab_pin.sym} 2480 30 0 1 {name=l91 sig_type=std_logic lab=grant_late_n}
 C {lab_pin.sym} 2480 0 0 1 {name=l92 sig_type=std_logic lab=vdd18}
 C {sky130_fd_pr/nfet_01v8.sym} 2310 120 0 0 {name=MNAMXL
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -416,13 +416,13 @@ C {lab_pin.sym} 2330 150 0 1 {name=l95 sig_type=std_logic lab=n_MXL}
 C {lab_pin.sym} 2330 120 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2310 240 0 0 {name=MNBMXL
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -434,13 +434,13 @@ C {lab_pin.sym} 2330 270 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2330 240 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2780 0 0 0 {name=MFPE
 L=0.15
-W=1.5
+W=1
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -471,13 +471,13 @@ C {lab_pin.sym} 2800 150 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2800 120 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2980 0 0 0 {name=MFPL
 L=0.15
-W=1.5
+W=1
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -507,13 +507,13 @@ C {lab_pin.sym} 3000 150 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3000 120 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MPASE
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -525,13 +525,13 @@ C {lab_pin.sym} 1220 930 0 1 {name=l119 sig_type=std_logic lab=sel_early_n}
 C {lab_pin.sym} 1220 900 0 1 {name=l120 sig_type=std_logic lab=vdd18}
 C {sky130_fd_pr/pfet_01v8.sym} 1350 900 0 0 {name=MPBSE
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -543,13 +543,13 @@ C {lab_pin.sym} 1370 930 0 1 {name=l123 sig_type=std_logic lab=sel_early_n}
 C {lab_pin.sym} 1370 900 0 1 {name=l124 sig_type=std_logic lab=vdd18}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1020 0 0 {name=MNASE
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -561,13 +561,13 @@ C {lab_pin.sym} 1220 1050 0 1 {name=l127 sig_type=std_logic lab=n_SE}
 C {lab_pin.sym} 1220 1020 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1140 0 0 {name=MNBSE
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -614,15 +614,18 @@ C {lab_pin.sym} 1650 1020 0 0 {name=l138 sig_type=std_logic lab=sel_early_n}
 C {lab_pin.sym} 1690 1050 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1690 1020 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {drives M1 gate and wire} 1650 1100 0 0 0.2 0.2 {}
+T {1 um: light load on grant and enable} 1180 1220 0 0 0.2 0.2 {}
+T {1 um: light load on req and grant} 1820 320 0 0 0.2 0.2 {}
+T {0.5 um stack: idle rises untimed} 1180 2270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1990 900 0 0 {name=MPASL
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -634,13 +637,13 @@ C {lab_pin.sym} 2010 930 0 1 {name=l143 sig_type=std_logic lab=sel_late_n}
 C {lab_pin.sym} 2010 900 0 1 {name=l144 sig_type=std_logic lab=vdd18}
 C {sky130_fd_pr/pfet_01v8.sym} 2140 900 0 0 {name=MPBSL
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -652,13 +655,13 @@ C {lab_pin.sym} 2160 930 0 1 {name=l147 sig_type=std_logic lab=sel_late_n}
 C {lab_pin.sym} 2160 900 0 1 {name=l148 sig_type=std_logic lab=vdd18}
 C {sky130_fd_pr/nfet_01v8.sym} 1990 1020 0 0 {name=MNASL
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -670,13 +673,13 @@ C {lab_pin.sym} 2010 1050 0 1 {name=l151 sig_type=std_logic lab=n_SL}
 C {lab_pin.sym} 2010 1020 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1990 1140 0 0 {name=MNBSL
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -724,13 +727,13 @@ C {lab_pin.sym} 2480 1050 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 1020 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=MP0DIS
 L=0.15
-W=1
+W=0.5
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -742,13 +745,13 @@ C {lab_pin.sym} 1220 1830 0 1 {name=l167 sig_type=std_logic lab=p0_DIS}
 C {lab_pin.sym} 1220 1800 0 1 {name=l168 sig_type=std_logic lab=vdd18}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1920 0 0 {name=MP1DIS
 L=0.15
-W=1
+W=0.5
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -760,13 +763,13 @@ C {lab_pin.sym} 1220 1950 0 1 {name=l171 sig_type=std_logic lab=p1_DIS}
 C {lab_pin.sym} 1220 1920 0 1 {name=l172 sig_type=std_logic lab=vdd18}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2040 0 0 {name=MP2DIS
 L=0.15
-W=1
+W=0.5
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -941,13 +944,13 @@ C {lab_pin.sym} 2480 1950 0 1 {name=l211 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 1920 0 1 {name=l212 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2780 1800 0 0 {name=MPEN2
 L=0.15
-W=1
+W=0.5
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
