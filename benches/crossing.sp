@@ -58,7 +58,7 @@ xphoton spad inject spad_block read phi phib vs rst_early rst_early_b rst_late r
 * A 50 ps largest step keeps the run near half a minute but places the flip
 * about 15 ps late against a 10 ps step, so latency_ps is a coarse figure.
 save v(fire) v(xphoton.event) v(bin_early) v(bin_late) v(xphoton.sel_early) v(xphoton.sel_late) v(vdd18)
-tran 20p 1410n 0 50p
+tran 20p 1380n 0 50p
 meas tran rail find v(vdd18) at=1n
 
 * front-end delay and event width of the first event
