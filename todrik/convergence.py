@@ -94,6 +94,8 @@ def write_refined(config, names):
         with open(refined, "w") as handle:
             handle.write(text)
         bench["name"] = f"{name}_refined"
+        # a finer run takes several times longer than its bench allows
+        bench["minutes"] = 4 * bench.get("minutes", 30)
         if "deck" in bench:
             bench["deck"] = refined
         else:
@@ -200,6 +202,9 @@ def table(rows):
              "|---|---|---|---|---|---|"]
     for figure, base, refined, difference, allowed, verdict in rows:
         shown = "" if math.isnan(allowed) else f"{allowed:.4g}"
+        if math.isnan(base):
+            lines.append(f"| {figure} | | | | | {verdict} |")
+            continue
         lines.append(f"| {figure} | {base:.6g} | {refined:.6g} | {difference:+.3g} "
                      f"| {shown} | {verdict} |")
     return "\n".join(lines) + "\n"
@@ -218,18 +223,24 @@ def main(argv):
         config["spec"] = config.get("spec", []) + tomllib.load(handle).get("spec", [])
     try:
         refined_path = write_refined(config, arguments.benches)
-        with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-            results = list(pool.map(lambda bench: run_pair(config, refined_path, bench),
-                                    arguments.benches))
     except ConvergenceError as error:
         print(f"convergence: {error}", file=sys.stderr)
         return 1
-    rows = [row for result in results for row in result]
+
+    def attempt(bench):
+        try:
+            return run_pair(config, refined_path, bench)
+        except ConvergenceError as error:
+            print(f"convergence: {error}", file=sys.stderr)
+            return [(f"{bench} (no figures)", math.nan, math.nan, math.nan, math.nan, "FAILED")]
+
+    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+        rows = [row for result in pool.map(attempt, arguments.benches) for row in result]
     text = table(rows)
     with open(arguments.out, "w") as handle:
         handle.write(text)
     print(text)
-    return 1 if any(row[5] == "NOT CONVERGED" for row in rows) else 0
+    return 1 if any(row[5] in ("NOT CONVERGED", "FAILED") for row in rows) else 0
 
 
 if __name__ == "__main__":
