@@ -173,6 +173,43 @@ more than the 1 ns window between the fast and the slow crossings, so no
 resizing closes it; it needs a width reference that tracks process and
 temperature less.  It stays open.
 
+3.7 Energy per event after the latch was drawn
+----------------------------------------------
+
+The energy per counted event was 0.91 pJ at typical with the latch as a
+schematic and 1.165 pJ with the first drawn latch, whose 104.8 fF of
+wiring is charged on every event, against the specification's 1.0 pJ.  A
+split of the supplies by the nets that they drive (a copy of the energy
+testbench, not kept) put 0.31 pJ in the loads that the counters and wires
+fix (discharge, the select and the event net), 0.17 pJ in the StrongARM's
+internal nodes, 0.20 pJ in the front end's width chain and set pulse, about
+0.33 pJ in the latch's select logic and 0.23 pJ in the latch's drawn
+wiring.  Two changes were made:
+
+* the select logic was compacted and both select drivers placed side by
+  side: 92.8 fF of wiring, 1.141 pJ, and select widths within 2 ps;
+* the select logic's request, grant and mutual-exclusion gates and the idle
+  NOR were halved, since they drive only each other: 1.055 pJ
+  (``signoff sim signoff/todrik.toml energy --corner typical``), and the
+  latch resolves 70 ps sooner.
+
+Rebuilding the front end's one-shot without its set pulse, a gated width
+reference and removing the StrongARM's x-node precharge were simulated and
+saved 0.025 to 0.05 pJ each at a cost in width tracking or in risk to the
+bin boundary, so they were not taken.  The row stays open; the next step is
+a denser StrongARM tier (shared diffusion and local metal1), which carries
+most of the remaining 0.23 pJ of drawn wiring.
+
+3.8 Crossing sweep clear of the drawn latch's flip
+--------------------------------------------------
+
+The drawn latch moves the bin boundary to 582 ps ahead of the crossing at
+typical and 733 ps at slow_cold, so the crossing testbench's 0.5 ns sweep
+began after the flip at slow_cold, its early reference step was zero, and
+three events read as split.  The sweep now spans 0.8 ns around a 0.62 ns
+latency, and the run ends clear of the next firing's edge, where ngspice
+had stopped with a time step too small.
+
 4. Vs path
 ==========
 
@@ -389,4 +426,23 @@ a bin error or a zero step.  The channel testbench now writes the event
 pulse beside the bins, and the post script pairs each event pulse with the
 firing that made it; a firing with no pulse adds nothing, and a pulse with
 no firing is a bin error.
+
+6.6 Dead time longer than the schedule assumed
+----------------------------------------------
+
+The first Poisson schedule assumed that the SPAD is dead for under 6 ns
+after a firing, so one event a window.  With the front end's lower re-arm
+threshold the anode must recharge through 200 kohm to about 0.5 V, which
+takes 16 to 20 ns, and at slow_cold only 53 of the 66 planned early events
+were made.  Schedules now fire about once a window and go on until their
+counts are certain for a dead time of up to 22 ns, which counts about
+25 MHz of events.
+
+6.7 Post-script options read in the wrong order
+-----------------------------------------------
+
+The frame testbench's post script was given ``--counts 8`` but still asked
+for 64 counts: Python evaluates ``options[words.pop(0)] = words.pop(0)``
+right side first, so the key and value were swapped.  The option's name
+and value are now taken in two statements, and a test sets both options.
 

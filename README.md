@@ -12,7 +12,9 @@ the parasitic capacitance turns out to be.
 The leaf blocks are xschem schematics, one block a file, in `xschem/`. The
 channel top and its two slices are hand-written SPICE in `spice/`, and the
 search is SystemVerilog in `rtl/`, run inside ngspice through d_cosim and
-Verilator.
+Verilator. The latch, the counter (one cell, placed twice) and the follower
+are drawn by Magic Tcl scripts in `layout/`, and every channel testbench
+simulates them from their extracted layouts.
 
 ```
 spad --> frontend --event--> latch --sel_early--> counter (early) --vcap_early--> follower --> out_early
@@ -28,7 +30,24 @@ bias:     resistor-defined currents for dac, vs_buffer, comparator, followers, r
 level_up: bin resets, autozero, strobe and comparator enable into the 3.3 V domain
 ```
 
-## 2. Results
+## 2. Pins
+
+The channel's pins are listed below. Digital levels are 1.8 V CMOS.
+
+| Pin | Direction | Function |
+|---|---|---|
+| spad | input | SPAD anode, 0 to 1.5 V; an event starts near 0.78 V and the input re-arms below about 0.59 V |
+| phi, phib | input | gating clocks, 50 MHz, 0.8 V common mode, ±100 mV each, through 50 Ω |
+| vtarget | input | calibration target, vdd33 − 192 mV, through 1 kΩ |
+| reset | input | high holds both bins at vdd33; clears the trim to code 32 only while cal_start is high |
+| cal_start | input | must be high at the first reset after power-up, because code and cal_done have no defined state before a calibration; sampled once after reset release, high starts a calibration, low keeps the trim |
+| read | input | high biases both followers and blocks new SPAD events |
+| out_early, out_late | output | follower outputs, about 1.0 to 2.4 V, each into 500 fF |
+| code[5:0] | output | trim code |
+| cal_done | output | high once the code is final |
+| vdd18, vdd33, vss | supply | 1.8 V and 3.3 V, each ±5 %, 0 to 70 °C |
+
+## 3. Results
 
 The figures below are from the schematic (every leaf block as transistors,
 no layout extracted yet), made by `signoff run signoff/todrik.toml` on this
@@ -56,7 +75,7 @@ revision, the check that CI makes. Rows marked pending stand in
 The model, logic and flow rows, and the drawn latch, counters and
 followers, are not built yet and stand in `signoff/pending`.
 
-## 3. Waveforms
+## 4. Waveforms
 
 The first calibration trial at typical is shown below: the early bin is
 released while the comparator is auto-zeroed, falls by 32 steps at code 32,
@@ -78,11 +97,11 @@ with those nodes saved (`doc/waveforms/waveforms.toml`) and plots them with
 `doc/waveforms/plot_waveforms.py`. Plotting needs matplotlib, which the
 checks do not use.
 
-## 4. Use
+## 5. Use
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its
-`vlnggen` script, Verilator, xschem, Python 3 with NumPy, and the sign-off
-command `signoff`, which runs every bench at every corner and judges each
+`vlnggen` script, Verilator, xschem, Magic, Python 3 with NumPy, and the
+sign-off command `signoff`, which runs every bench at every corner and judges each
 figure against the locked limits. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on
 the pending list `signoff/pending`.
@@ -93,21 +112,26 @@ runs the whole channel and `make check` runs the tests:
 | Command | What it does |
 |---|---|
 | `make channel` | builds the netlists and the co-simulation library, then runs the whole channel at typical and prints its figures |
-| `make waveforms` | reruns the two waveform testbenches at typical and redraws the plots of section 3 |
-| `make check` | builds everything, runs the Python tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` (this is what CI runs) |
+| `make waveforms` | reruns the two waveform testbenches at typical and redraws the plots of section 4 |
+| `make pictures` | redraws the layout pictures in `doc/layout/` from the built GDS |
+| `make check` | builds everything, runs the Python tests, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` (this is what CI runs) and prints the time of each testbench |
+| `make convergence` | runs each testbench at typical as committed and with half its largest step and a third of its reltol, and tabulates the figures (outside CI) |
+| `make crossings` | runs each block's shortest testbenches at the crossings of the specified ranges, `doc/crossings/crossings.toml` (outside CI) |
+| `make records` | the review's one-off runs: trim with Cint scaled by 0.8 and 1.25, reset released either side of a clock crossing, a second 30-seed matching set and the full 64-code trim transient (outside CI) |
 
-`.ci/run` installs the Python packages of `requirements.txt` and calls
-`make check`.
+`.ci/run` installs the Python packages of `requirements.txt`, calls
+`make check` and prints its own CPU time. Magic draws the layouts.
 
-## 5. Files
+## 6. Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf schematics, with the reasons for sizes beside the devices |
+| `layout/` | Magic Tcl scripts of the latch, counter and follower, and the picture generator |
 | `spice/` | channel top (`channel.spice`), photon path and Vs path slices |
 | `rtl/` | trim search and its d_cosim wrapper |
-| `benches/` | ngspice testbenches, the bench SPAD model and clock sources, the channel's event schedule and its generator |
-| `todrik/` | measurement scripts run after the benches |
+| `benches/` | ngspice testbenches, the bench SPAD model and clock sources, the seeded event schedules and their generator |
+| `todrik/` | measurement scripts run after the benches, the convergence and record runs and the bench time report |
 | `tests/` | tests of the measurement scripts, planted faults |
-| `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | design review and design notes |
+| `signoff/` | sign-off configurations (channel, and one for each drawn block), locked limits, pending list |
+| `doc/` | design review, design notes, layout pictures, the corner-crossing and record configurations |
