@@ -294,7 +294,10 @@ whose Vs moved 4.64 mV against 3.75 mV for its neighbours.  The DAC output
 itself was smooth to 0.01 mV; the buffer's output wandered by up to
 0.9 mV between codes because the DC sweep was solved to the transient's
 reltol of 1e-3, which is 0.4 mV on 0.4 V.  The sweep now runs last in the
-trim testbench at reltol = 1e-6, and the resolution is 1.13 % at fast_hot.
+trim testbench at reltol = 1e-4, and the resolution read 1.13 % at
+fast_hot.  At 1e-5 the sweep gave the same Vs to 0.04 mV, but every point
+failed its Newton iterations and fell back to a pseudo-transient operating
+point, which took minutes.
 
 5. Comparator, level shifter and receiver
 =========================================
