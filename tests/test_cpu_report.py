@@ -28,6 +28,15 @@ def test_sums_runs_of_each_bench(tmp_path):
     assert totals["counter"] == pytest.approx((6.0, 1))
 
 
+def test_command_bench_runs_count(tmp_path):
+    folder = tmp_path / "spec" / "boundary" / "typical_sample_1"
+    os.makedirs(folder)
+    for name, when in (("command.log.cmd", 1000.0), ("command.log", 1042.0)):
+        open(folder / name, "w").close()
+        os.utime(folder / name, (when, when))
+    assert cpu_report.bench_times(str(tmp_path))["boundary"] == pytest.approx((42.0, 1))
+
+
 def test_missing_report_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         cpu_report.bench_times(str(tmp_path / "none"))

@@ -17,12 +17,16 @@ import sys
 
 
 def run_seconds(folder):
-    """Seconds from the deck to the last log line of one run folder."""
-    deck = os.path.join(folder, "run.sp")
-    log = os.path.join(folder, "run.log")
-    if not (os.path.isfile(deck) and os.path.isfile(log)):
-        return None
-    return max(0.0, os.path.getmtime(log) - os.path.getmtime(deck))
+    """Seconds from the start of one run folder's deck or command to its log.
+
+    A deck run leaves run.sp and run.log; a command bench leaves
+    command.log.cmd and command.log.
+    """
+    for start, end in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+        first, last = os.path.join(folder, start), os.path.join(folder, end)
+        if os.path.isfile(first) and os.path.isfile(last):
+            return max(0.0, os.path.getmtime(last) - os.path.getmtime(first))
+    return None
 
 
 def bench_times(root):
