@@ -4,7 +4,7 @@
 
 # Capacitor sides in um, multiples of 0.01 um. The schematic's CINT and CP
 # must carry the same W and L.
-set cint_side 17.2
+set cint_side 17.0
 set cp_side   1.5
 
 drc off

@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} -220 -800 0 0 {name=l44 sig_type=std_logic lab=azb}
 C {devices/lab_pin.sym} -180 -830 0 1 {name=l45 sig_type=std_logic lab=vdd33}
 C {devices/lab_pin.sym} -180 -800 0 1 {name=l46 sig_type=std_logic lab=vdd33}
 T {small: ref floats like the bin while the switches open} -140 -780 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -800 0 0 {name=CREF model=cap_mim_m3_1 W=17.2 L=17.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -800 0 0 {name=CREF model=cap_mim_m3_1 W=17.0 L=17.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -830 0 1 {name=l47 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 100 -770 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {Cint of the bin, so both sides take the same kick} 140 -780 0 0 0.15 0.15 {}

@@ -95,7 +95,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 200 0 0 {name=CP model=cap_mim_m3_1 W=1.5 
 C {lab_pin.sym} 700 170 0 1 {name=l27 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 700 230 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {MIM share of Cp, so Cp/Cint tracks the MIM corner} 730 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=CINT model=cap_mim_m3_1 W=17.2 L=17.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=CINT model=cap_mim_m3_1 W=17.0 L=17.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 1 {name=l29 sig_type=std_logic lab=vcap}
 C {lab_pin.sym} 700 -70 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {6.0 mV step at code 32, typical, from the extracted layout} 730 -90 0 0 0.2 0.2 {}
