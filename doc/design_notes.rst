@@ -74,10 +74,10 @@ The drawn counter's cp node came out with 2.5 fF of wiring against the
 1 fF estimate of the schematic, and couples to sel, discharge and vs
 through the generators' diffusion strips.  The counter testbench's step
 rose by 14 to 21 % over the schematic's (7.28 against 6.21 mV at
-typical).  Cint was set again from the extraction: 17.2 um square gives
-6.04 mV at code 32 at typical in the trim testbench (``signoff sim
-signoff/todrik.toml trim --corner typical``), within 2 % of 6.0 mV.  The
-comparator's reference replica now has the same size.
+typical).  Cint was set again from the extraction, first to 17.2 um
+square from a trim testbench at reltol = 1e-3 (6.04 mV at code 32), then,
+once that testbench ran converged at 3e-4 and gave 5.85 mV, to 17.0 um
+square.  The comparator's reference replica has the same size.
 
 2.4 Step against select width
 -----------------------------
@@ -335,7 +335,7 @@ The reference node moved to vtarget before the auto-zero switch on its
 side had opened, which gave a trip error of -4 mV.  A three-inverter chain
 now orders the edges: reference switch to vdd33 off, auto-zero switches
 off, then the reference switch to vtarget on.  The reference node carries
-a replica of the bin's Cint (17.2 um square since the extraction), so both
+a replica of the bin's Cint (17.0 um square since the extraction), so both
 inputs take the same switch charge.
 
 5.5 Latch hysteresis
