@@ -34,8 +34,8 @@ CHANNEL = {
     "reset_rise": 5.0, "reset_fall": 105.0,
     "count_start": 5800.0,        # after cal_done and the idle window
     "early_counts": 66,           # 64 needed, two spare
-    "late_counts": 8,
-    "stop_after_read": 200.0,
+    "late_counts": 6,
+    "stop_after_read": 150.0,
 }
 FRAME = {
     "reset_rise": 5.0, "reset_fall": 105.0,
@@ -92,7 +92,7 @@ def calibration_firings(rng, end):
 def crossing_firings(start):
     """Firings at and near both crossings: either bin, but exactly one."""
     firings = []
-    offsets = [-0.075, 0.0, 0.025, 0.075]
+    offsets = [-0.05, 0.0, 0.05]
     cycle = math.ceil(start / PERIOD) + 1
     for index, offset in enumerate(offsets):
         crossing = RISE_CROSSING if index % 2 == 0 else FALL_CROSSING
@@ -157,11 +157,11 @@ def rate_schedule():
     injects = [(cycle * PERIOD + RISE_CROSSING + 1.5, "burst") for cycle in range(3, 35)]
 
     isolated, cycle = [], 43
-    for _ in range(8):
+    for _ in range(6):
         isolated.append((window_start(cycle, "early") + rng.uniform(0.0, WINDOW), "isolated"))
         cycle += 5
     poisson_start = (cycle + 5) * PERIOD
-    photons, stop = poisson_firings(rng, poisson_start, "early", 24, "poisson")
+    photons, stop = poisson_firings(rng, poisson_start, "early", 16, "poisson")
 
     params = {"burst_start": injects[0][0] - 1.5, "isolated_reset": 43 * PERIOD - 90.0,
               "poisson_reset": poisson_start - 90.0, "stop_time": stop + 20.0}

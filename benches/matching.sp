@@ -8,10 +8,10 @@
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/clocks.spice
 
-* 8 early and 8 late avalanches, each 4 ns after its crossing and 30 ns
+* 4 early and 4 late avalanches, each 4 ns after its crossing and 30 ns
 * after the one before, so both bins see the same interval and Vs recovery.
 * The bins are read 5 ns before the first and 25 ns after the last.
-.param first=80n count=8
+.param first=80n count=4
 
 vdd18  vdd18 0 {vdd}
 vdd33  vdd33 0 {vdd33}

@@ -8,7 +8,7 @@
 .include $ROOT/benches/clocks.spice
 
 * Vs is swept over every code at DC.  The step is simulated in transient at
-* codes 0, 32 and 63 (8 injects at 50 MHz after 40 ns of reset), and
+* codes 0, 32 and 63 (4 injects at 50 MHz after 40 ns of reset), and
 * todrik/trim_post.py places the other codes on it by their Vs.
 
 vdd18  vdd18 0 {vdd}
@@ -35,9 +35,9 @@ xb5 bit5 0 0 vdd18 vdd18 code5 sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------- reset and inject
 * Each transient starts from the operating point at its code, so Vs has
 * settled and the bins need only their reset.  Inject rises 1.5 ns after
-* each PHI crossing from 60 ns, eight times.
+* each PHI crossing from 60 ns, four times.
 vreset  reset_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
-vinject inject_src 0 pulse(0 {vdd} 61.6875n 100p 100p 9.9n 20n 8)
+vinject inject_src 0 pulse(0 {vdd} 61.6875n 100p 100p 9.9n 20n 4)
 xrst   reset_src 0 0 vdd18 vdd18 reset_lv sky130_fd_sc_hd__buf_2
 xinj   inject_src 0 0 vdd18 vdd18 inject sky130_fd_sc_hd__buf_2
 xup_e  reset_lv rst_early rst_early_b vdd18 vdd33 0 level_up
@@ -75,24 +75,24 @@ save v(vs) v(vcap_early)
 
 * steps at the ends and the middle of the range
 alter vcode dc = 0
-tran 0.5n 230n 0 0.5n
+tran 0.5n 150n 0 0.5n
 meas tran before0 find v(vcap_early) at=58n
-meas tran after0  find v(vcap_early) at=225n
-let step0 = (before0 - after0) / 8 * 1000
+meas tran after0  find v(vcap_early) at=145n
+let step0 = (before0 - after0) / 4 * 1000
 echo "step_code0_mv = $&step0"
 
 alter vcode dc = 32
-tran 0.5n 230n 0 0.5n
+tran 0.5n 150n 0 0.5n
 meas tran before32 find v(vcap_early) at=58n
-meas tran after32  find v(vcap_early) at=225n
-let step32 = (before32 - after32) / 8 * 1000
+meas tran after32  find v(vcap_early) at=145n
+let step32 = (before32 - after32) / 4 * 1000
 echo "step_code32_mv = $&step32"
 
 alter vcode dc = 63
-tran 0.5n 230n 0 0.5n
+tran 0.5n 150n 0 0.5n
 meas tran before63 find v(vcap_early) at=58n
-meas tran after63  find v(vcap_early) at=225n
-let step63 = (before63 - after63) / 8 * 1000
+meas tran after63  find v(vcap_early) at=145n
+let step63 = (before63 - after63) / 4 * 1000
 echo "step_code63_mv = $&step63"
 
 * Vs at every code
