@@ -7,7 +7,7 @@ The refined copy halves the maximum time step of every transient and
 divides the deck's reltol (its .options line) by three.  A figure is converged when
 the two runs differ by less than a tenth of its row's tolerance.
 
-Usage: python3 -m todrik.convergence [--jobs N] [--out FILE] BENCH [BENCH ...]
+Usage: python3 -m todrik.convergence [--jobs N] [--out FILE] [--tabulate] BENCH [BENCH ...]
 """
 
 import argparse
@@ -116,16 +116,17 @@ def toml_value(value):
     return str(value).lower() if isinstance(value, bool) else str(value)
 
 
-def simulate(config_path, bench, samples):
+def simulate(config_path, bench, samples, fresh=True):
     """Figures printed by each run of a bench at typical, by run folder.
 
     A bench whose rows are all mismatch rows runs only as samples, so it is
     asked for two, the fewest that 'signoff sim' takes; others run once.
     """
     out = os.path.join(FOLDER, "runs", bench)
-    subprocess.run(["signoff", "sim", config_path, bench, "--corner", "typical",
-                    "--samples", str(samples), "-j", "1", "--out", out],
-                   capture_output=True, text=True)
+    if fresh:
+        subprocess.run(["signoff", "sim", config_path, bench, "--corner", "typical",
+                        "--samples", str(samples), "-j", "1", "--out", out],
+                       capture_output=True, text=True)
     runs = {}
     for folder in sorted(glob.glob(os.path.join(out, "spec", bench, "typical*"))):
         figures = {}
@@ -184,13 +185,13 @@ def compare(config, bench, base, refined):
     return rows
 
 
-def run_pair(config, refined_path, bench):
+def run_pair(config, refined_path, bench, fresh=True):
     rows = [row for row in config.get("spec", []) if row.get("figure", "").startswith(bench + ".")]
     samples = 2 if rows and all(row.get("samples") for row in rows) else 0
     # both at once, so that both read the same built layouts
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        base = pool.submit(simulate, CONFIG, bench, samples)
-        finer = pool.submit(simulate, refined_path, f"{bench}_refined", samples)
+        base = pool.submit(simulate, CONFIG, bench, samples, fresh)
+        finer = pool.submit(simulate, refined_path, f"{bench}_refined", samples, fresh)
         base, finer = base.result(), finer.result()
     run, base, finer = same_run(base, finer, bench)
     return [(f"{figure} ({run})" if run != "typical" else figure, *rest)
@@ -214,6 +215,8 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="convergence")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default=os.path.join(FOLDER, "table.md"))
+    parser.add_argument("--tabulate", action="store_true",
+                        help="tabulate the runs already in the run folders, run nothing")
     parser.add_argument("benches", nargs="+")
     arguments = parser.parse_args(argv[1:])
 
@@ -229,7 +232,7 @@ def main(argv):
 
     def attempt(bench):
         try:
-            return run_pair(config, refined_path, bench)
+            return run_pair(config, refined_path, bench, not arguments.tabulate)
         except ConvergenceError as error:
             print(f"convergence: {error}", file=sys.stderr)
             return [(f"{bench} (no figures)", math.nan, math.nan, math.nan, math.nan, "FAILED")]
