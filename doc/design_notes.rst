@@ -449,3 +449,11 @@ for 64 counts: Python evaluates ``options[words.pop(0)] = words.pop(0)``
 right side first, so the key and value were swapped.  The option's name
 and value are now taken in two statements, and a test sets both options.
 
+6.8 Bin boundary resolved to one bisection step
+-----------------------------------------------
+
+The boundary testbench halved its 1 ns bracket eight times, so its offset
+was known to 3.9 ps, and the refined copy of the convergence check moved it
+by exactly that step against the 1 ps that the check allows.  The bisection
+now takes ten steps (1.0 ps).
+

@@ -130,7 +130,7 @@ def simulate(config_path, bench, samples, fresh=True):
     runs = {}
     for folder in sorted(glob.glob(os.path.join(out, "spec", bench, "typical*"))):
         figures = {}
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             path = os.path.join(folder, log)
             if os.path.isfile(path):
                 with open(path) as handle:
