@@ -10,7 +10,7 @@ import sys
 CROSSING_NS = 10.1875
 EARLY_PS = -1000.0
 LATE_PS = 0.0
-STEPS = 10
+STEPS = 8
 
 DECK = """* boundary bisection step
 .include {header}

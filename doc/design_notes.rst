@@ -449,11 +449,14 @@ for 64 counts: Python evaluates ``options[words.pop(0)] = words.pop(0)``
 right side first, so the key and value were swapped.  The option's name
 and value are now taken in two statements, and a test sets both options.
 
-6.8 Bin boundary resolved to one bisection step
------------------------------------------------
+6.8 Bin boundary against the time step
+--------------------------------------
 
-The boundary testbench halved its 1 ns bracket eight times, so its offset
-was known to 3.9 ps, and the refined copy of the convergence check moved it
-by exactly that step against the 1 ps that the check allows.  The bisection
-now takes ten steps (1.0 ps).
-
+The refined copy of the boundary testbench (largest step 5 ps against
+10 ps, reltol a third) moved one sample's offset by 3.9 ps, against the
+1 ps that the convergence check allows.  That is one quantum of the
+testbench's 8-step bisection, but ten steps gave the same 3.91 ps, so the
+shift is the time step's.  It moves every sample alike, so the row's sigma
+over 30 samples is not touched by it, but the offset itself is not
+converged to 1 ps; a 5 ps step costs twice the CPU time that the plan
+gives the testbench.  It stays open.
