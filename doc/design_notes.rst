@@ -456,7 +456,8 @@ The refined copy of the boundary testbench (largest step 5 ps against
 10 ps, reltol a third) moved one sample's offset by 3.9 ps, against the
 1 ps that the convergence check allows.  That is one quantum of the
 testbench's 8-step bisection, but ten steps gave the same 3.91 ps, so the
-shift is the time step's.  It moves every sample alike, so the row's sigma
-over 30 samples is not touched by it, but the offset itself is not
-converged to 1 ps; a 5 ps step costs twice the CPU time that the plan
-gives the testbench.  It stays open.
+shift is the time step's.  To first order it moves every sample the same
+way, so the row's sigma over 30 samples should move much less, but only
+the first sample was run refined.  The offset itself is not converged to
+1 ps, and a 5 ps step would cost twice the CPU time that the plan gives the
+testbench.  It stays open.
