@@ -58,7 +58,7 @@ def cint():
         with open(counter, "w") as handle:
             handle.write(text)
         print(f"# Cint x {scale}: {re.search(r'^XCINT.*$', text, re.MULTILINE).group(0)}")
-        status |= run(["signoff", "sim", CONFIG, "trim", "--schematic", "-j", "3",
+        status |= run(["signoff", "sim", CONFIG, "trim", "--schematic", "-j", "2",
                        "-D", f"netlists={netlists}", "--corner", CORNERS,
                        "--out", os.path.join(FOLDER, name, "runs")],
                       os.path.join(FOLDER, name, "run.log"))
@@ -91,7 +91,7 @@ def reset():
 
 def seeds():
     os.makedirs(FOLDER, exist_ok=True)
-    return run(["signoff", "sim", CONFIG, "matching", "--corner", "typical", "--seed", "2",
+    return run(["signoff", "sim", CONFIG, "matching", "--corner", "typical", "--seed", "2", "-j", "2",
                 "--out", os.path.join(FOLDER, "seeds")], os.path.join(FOLDER, "seeds.log"))
 
 
