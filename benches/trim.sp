@@ -97,10 +97,11 @@ echo "step_code63_mv = $&step63"
 
 * Vs at every code
 * Adjacent codes differ by under 1 % of Vs, so the sweep is solved to
-* reltol = 1e-4: at 1e-3 the buffer output wandered by up to 0.9 mV from
-* code to code, and at 1e-5 every point fell back to a slow pseudo-transient
-* operating point.  It runs last, so the transients keep their own reltol.
-option reltol=1e-4
+* reltol = 1e-5, and with room to iterate: at the default limits the buffer
+* output wandered by up to 0.9 mV from code to code, or every point fell
+* back to a slow pseudo-transient operating point.  It runs last, so the
+* transients keep their own reltol.
+option reltol=1e-5 itl1=1000 itl2=1000
 dc vcode 0 63 1
 wrdata trim_vs.txt v(vs)
 

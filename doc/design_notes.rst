@@ -280,11 +280,12 @@ Each event returns Cint times the step, about 3.5 fC, to Vs when M2 turns
 on, so a 50 MHz burst draws 0.17 uA from the buffer, whose output
 resistance in unity gain is about one over the input pair's gm.  With a
 4.5 uA tail Vs rose by 2.6 mV through a burst and the burst step came out
-0.64 % under the isolated one at typical (rate testbench).  The tail is now
-30 times the bias branch (8.6 uA): the burst moves Vs by 0.13 mV
-(vs_buffer testbench), the burst step is 0.22 to 0.31 % under the
-isolated one and the Poisson step 0.01 to 0.31 % under it over the three
-corners, and the phase margin is 74 degrees at typical.
+0.64 % under the isolated one at typical (rate testbench, then at reltol
+1e-3, which is not converged).  The tail is now 30 times the bias branch
+(8.6 uA at typical): the burst moves Vs by 0.11 mV (vs_buffer testbench),
+and in the sign-off run of the design review (section 8) the burst error
+is @BURST@ % and the Poisson error @POISSON@ % at typical, slow_cold and
+fast_hot.  The phase margin is @PM@ degrees.
 
 4.9 Vs sweep solved too loosely
 -------------------------------
@@ -292,12 +293,15 @@ corners, and the phase margin is 74 degrees at typical.
 At fast_hot the trim resolution read 1.41 % against 1.2 %, from one code
 whose Vs moved 4.64 mV against 3.75 mV for its neighbours.  The DAC output
 itself was smooth to 0.01 mV; the buffer's output wandered by up to
-0.9 mV between codes because the DC sweep was solved to the transient's
-reltol of 1e-3, which is 0.4 mV on 0.4 V.  The sweep now runs last in the
-trim testbench at reltol = 1e-4, and the resolution read 1.13 % at
-fast_hot.  At 1e-5 the sweep gave the same Vs to 0.04 mV, but every point
-failed its Newton iterations and fell back to a pseudo-transient operating
-point, which took minutes.
+0.9 mV between codes with the sweep at the transient's reltol of 1e-3.  At
+1e-5 every point failed its
+Newton iterations and fell back to a pseudo-transient operating point,
+which took minutes, and at 1e-4 the sign-off run still read 1.26 % at
+fast_hot from steps of 3.40 and 3.98 mV between neighbours.  Both came
+from the DC iteration limits (itl1 and itl2), not from the tolerance: with
+1000 iterations allowed, reltol of 1e-4, 1e-5 and 1e-6 gave the same
+smooth sweep (3.63 to 3.81 mV a code at fast_hot) in 10 s.  The sweep now
+runs last in the trim testbench at reltol = 1e-5 with those limits.
 
 5. Comparator, level shifter and receiver
 =========================================
