@@ -284,8 +284,8 @@ resistance in unity gain is about one over the input pair's gm.  With a
 1e-3, which is not converged).  The tail is now 30 times the bias branch
 (8.6 uA at typical): the burst moves Vs by 0.11 mV (vs_buffer testbench),
 and in the sign-off run of the design review (section 8) the burst error
-is @BURST@ % and the Poisson error @POISSON@ % at typical, slow_cold and
-fast_hot.  The phase margin is @PM@ degrees.
+is -0.18, -0.12 and -0.27 % and the Poisson error -0.03, -0.15 and +0.01 % at typical, slow_cold and
+fast_hot.  The phase margin is 75, 77 and 73 degrees.
 
 4.9 Vs sweep solved too loosely
 -------------------------------

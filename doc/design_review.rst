@@ -13,8 +13,9 @@ The plan was reviewed before design by reviewers who had no part in it.
 They worked concrete cases through it by hand, and seven faults, all
 serious, were fixed in the plan.  The table gives each failing case, its
 fix and the test or run that covers it now, with the result it gave.
-Figures are from the schematic at the corner named, in the runs listed in
-section 3.
+Figures are from the sign-off run of section 8, with the latch, counter and
+follower simulated from their extracted layouts, at typical, slow_cold and
+fast_hot in that order, unless another run is named.
 
 The findings, their fixes and their coverage are listed below.  Severity
 is that of the failing case as found: serious means a binding row fails.
@@ -35,37 +36,35 @@ is that of the failing case as found: serious means a binding row fails.
      - serious
      - Auto-zeroed preamplifier on 100 fF coupling capacitors, then the
        StrongARM; the late bin carries the same network, parked alike.
-     - Comparator testbench (250 fF MIM in place of the bin): trip error
-       +0.18, -0.04 and +0.69 mV, kick 0.10, 0.10 and 0.17 mV at typical,
-       slow_cold and fast_hot, met.  Offset over 30 samples: |mean| + 3 sigma
-       2.4 mV (sigma 0.66 mV), not met.  channel.step_mv 5.72 mV at typical, not met
-       (section 3 of the design notes and the pending list).
+     - Comparator testbench on both drawn counters with their followers:
+       trip error 0.00, -0.15, 0.46 mV, kick 0.037, 0.043, 0.124 mV, met.  Offset over 30 samples
+       (compressed trial): |mean| + 3 sigma 2.21 mV (mean -0.003 mV, sigma 0.74 mV, 30 samples), not met (pending
+       list).  channel.step_mv 5.991, 5.938, 6.050 mV, met.
    * - R2
      - The untrimmed step moves over corners by more than a 6-bit trim
        can cover once M1's body effect is counted.
      - serious
      - Tap of a string across vdd18 shifted by a replica of M1; Cp keeps a
-       MIM share that tracks Cint; Cint set for 6.0 mV at code 32.
-     - channel.step_pretrim_mv 5.12, 5.06 and 5.05 mV (inside 4.6 to
-       7.4 mV).  trim.lsb_pct 1.12, 1.04 and 1.13 %, span down 33.6, 34.4
-       and 30.7 %, span up 35.2, 32.5 and 34.9 %, all met.  The run with
-       Cint scaled by 0.8 and 1.25 is not made yet.
+       MIM share that tracks Cint; Cint set from the extraction.
+     - channel.step_pretrim_mv 5.91, 5.73, 6.26 mV (inside 4.6 to 7.4 mV).
+       trim.lsb_pct 1.15, 1.14, 1.19 %, span down 35.2, 36.3, 32.9 % and span up 35.1, 35.5, 33.3 %, met.
+       Cint scaled by 0.8 and 1.25 in section 7.
    * - R3
      - The reset pedestal of a long M0 biases the absolute calibration
        target by 2 to 8 %.
      - serious
      - Minimum-length M0 with a half-size dummy on the complementary
        reset; auto-zero after the bin is released.
-     - counter.pedestal_mv -0.036 mV and counter.residue_mv -0.001 mV at
-       typical, met at all three corners.
+     - counter.pedestal_mv -0.033, -0.015, -0.056 mV and counter.residue_mv 0.001, -0.001, 0.001 mV,
+       met on the drawn counter.
    * - R4
      - Release of the early bin's reset and the first inject share an edge,
        so a slow level shifter can leave 31 steps in a trial.
      - serious
      - One cycle between reset release and auto-zero release, and one more
        before the first inject (40 cycles a trial).
-     - counter.first_step_error_pct +0.05 % at slow_cold; channel.step_mv
-       5.82 mV at slow_cold, met.
+     - counter.first_step_error_pct 0.05, 0.07, -0.05 %; channel.step_mv at
+       slow_cold 5.938 mV, met.
    * - R5
      - SPAD events during calibration add counts to a trial or stay in the
        late bin.
@@ -73,27 +72,25 @@ is that of the failing case as found: serious means a binding row fails.
      - The front end blocks the SPAD while calibrating; the late bin is
        held in reset through calibration and both bins are reset at the
        end.
-     - Channel testbench with the SPAD firing from 300 ns: bin_errors 0
-       and channel.late_at_done_mv -0.001 mV at all three corners, met.
+     - Channel testbench with the SPAD firing from 300 ns: bin_errors
+       0, 0, 0 and channel.late_at_done_mv -0.001, 0.000, -0.002 mV, met.
    * - R6
      - Reset release and cal_start are asynchronous to the search clock,
        so a runt edge or a live cal_start can stop the clock mid-trial.
      - serious
      - The receiver runs from reset until the search stops; two-flop reset
        synchroniser; cal_start synchronised and sampled once.
-     - Channel testbench: reset and cal_start from pins with 200 ps edges,
-       calibration done in 5.12 us at all three corners.  The logic
-       testbench cases, the runs with reset released 0.2 ns either side of
-       a crossing and the flow's recovery and removal checks belong to
-       parts not built yet and are on the pending list.
+     - Channel testbench: calibration done in 5.12, 5.12, 5.12 us.  Reset released
+       0.2 ns either side of a PHI crossing: not made yet (pending list).  The logic
+       testbench cases and the flow's recovery and removal checks belong
+       to parts not built yet (pending list).
    * - R7
      - The matching budget of 1 % systematic and 1.3 % random leaves no
        room for the spread of a 30-sample estimate.
      - serious
      - M1 of 7 um2 of gate; 0.8 % systematic and 1.0 % random.
-     - matching.step_diff_pct over 30 samples: mean 1.6 %, sigma 2.3 %,
-       |mean| + 3 sigma 8.4 %, not met.  The second 30-seed set is not a
-       make target yet.
+     - matching.step_diff_pct over 30 samples: |mean| + 3 sigma 3.96 % (mean -0.53 %, sigma 1.14 %), met.  Second
+       30-seed set: 16 of 30 samples, |mean| + 3 sigma 3.81 % (section 7).
 
 
 2. Cases from a second reading of the plan
@@ -120,18 +117,17 @@ The cases, their status and the run that shows each are listed below.
      - fixed
      - Reset clears the code only while cal_start is high; the cal_start
        synchroniser is emptied when the clock stops.
-     - Channel testbench second frame: code 46 kept at typical (48 at
-       slow_cold, 47 at fast_hot); channel.frame2_step_mv 5.74 mV at
-       typical, which carries the calibration error of the step row.
+     - Frame testbench at typical: code @FRAME_CODE@ kept (change
+       @FRAME_CHANGE@), second-frame step @FRAME_STEP@.
    * - 2
      - Nothing stopped counting during read, so the outputs moved while
        they were sampled.
      - fixed
      - The front end starts no event from the SPAD while read is high;
        a pulse already started finishes.
-     - Channel testbench, SPAD firing at 25 MHz through read:
-       channel.read_drift_mv 0.002 mV at typical, and no blocked event
-       moved a bin at any corner.
+     - Frame testbench, SPAD firing through read: read drift @READ_DRIFT@
+       at typical; channel testbench, no blocked firing made an event at
+       any corner.
    * - 3
      - The matching testbench omitted the comparator's coupling load,
        whose state after calibration was undefined.
@@ -139,66 +135,652 @@ The cases, their status and the run that shows each are listed below.
      - With the comparator off, each coupling capacitor is shorted to its
        bin and the bin's MOS capacitor is off, on both bins alike.
      - The matching testbench carries the comparator and both followers
-       in their state after calibration; the comparator testbench gives
-       the late-to-early load difference as 0.003 % (sigma 0.045 %) over
-       30 samples.
+       in their state after calibration.
    * - 4
      - MIM and junction capacitance move independently, so the trim range
        can fail at a crossing of the two.
      - open
      - Cp carries a MIM share (1.5 um square) that tracks Cint.
-     - The trim run at the MIM against junction crossings is not made yet;
-       it is on the pending list.
+     - Trim testbench at the crossings (section 6): spans met, but the
+       resolution is 1.28 % at ff with high passives against 1.2 %
+       (pending list).
    * - 5
      - Auto-zero release raced the first inject.
      - fixed
      - One cycle with auto-zero released and no inject before the burst;
        seven cycles of comparator warm-up before the first trial.
-     - channel.cal_time_us 5.12 us at all three corners (stretch limit
-       6 us).
+     - channel.cal_time_us 5.12, 5.12, 5.12 us (stretch limit 6 us).
 
 
-3. Runs
-=======
+3. Findings on the first landing and on converged runs
+======================================================
 
-Every figure above was made on the schematic (every leaf block as
-transistors, no layout extracted yet) by ``signoff run
-signoff/todrik.toml``, the check that ``.ci/run`` makes, on this revision.
-That run took 28 minutes on 8 cores and 201 CPU-minutes.  The CPU time of
-one run of each testbench, each with one ngspice thread, is listed below
-from ``signoff sim`` runs of the same sources.
+The channel as it first ran was reviewed from its netlists and waveforms
+and from runs made outside the project, first at the testbenches' own
+options and then at converged ones.  Thirteen more findings came back.
+Each is listed below with its fix and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R8
+     - The channel ran at xtrtol = 7 and reltol = 3e-3, which simulated the
+       1.92 ns select as 1.0 to 1.3 ns and the step 15 to 21 % low, so the
+       channel's step, pretrim step and DNL were figures of the time step.
+     - serious
+     - Every transient testbench runs at trtol = 1 with an explicit largest
+       step; reltol is 3e-4 where a bin step is measured and 1e-4 in the
+       counter testbench (a step is 0.2 % of the bin's 3.3 V); KLU on the
+       larger circuits.
+     - ``make convergence``: each testbench against a copy with half the
+       largest step and a third of its reltol (section 5).  At reltol =
+       1e-3 the rate testbench's isolated step moved by 1.6 % against
+       3e-4, which set the channel's reltol.  The rate, channel and
+       boundary testbenches are not converged at the tolerance of their
+       rows (section 5, pending list).
+   * - R9
+     - The step grows by 1.4 % per 100 ps of select width at the latch's
+       own width, so a width difference between bins, samples or kinds of
+       event moves the step.
+     - serious
+     - Not closed.  Three changes were simulated (design notes 2.4);
+       the selects of both bins and of both kinds of event come from one
+       front-end pulse, and the drawn latch's two select drivers are laid
+       alike (widths within 4 ps in the latch testbench).
+     - counter.width_slope_pct 1.43, 1.37, 1.58 % at typical, slow_cold and
+       fast_hot against 0.7 %, open in the pending list.  Select width
+       difference between the bins 16.6 ps sigma (mean 0.5 ps) (matching testbench).
+   * - R10
+     - The step calibrated in a 50 MHz inject burst differed from the step
+       of isolated and Poisson photon events by up to 2.4 % at slow_cold,
+       because Vs creeps in a burst.
+     - serious
+     - Vs buffer tail doubled to 30 times its bias branch (8.6 uA at
+       typical), which moves Vs by 0.11 mV in a burst (vs_buffer
+       testbench).
+     - rate testbench (photon path, Vs path, code 32): burst error
+       -0.18, -0.12, -0.27 % and Poisson error -0.03, -0.15, 0.01 % at typical, slow_cold and
+       fast_hot, limit 0.5 %.
+   * - R11
+     - The 64 counts came every 40 ns at one phase, so no interval
+       dependence could show.
+     - moderate
+     - The channel counts seeded Poisson firings at random phases inside
+       the early half, clear of both crossings by 2 ns.
+     - channel.step_mv 5.991, 5.938, 6.050 mV and channel.dnl_lsb 0.0066, 0.0056, 0.0044 LSB on that
+       schedule.
+   * - R12
+     - CI took 162 CPU-minutes on the first landing and would not fit a
+       2-core machine once converged.
+     - serious
+     - Shorter schedules (second frame and read hold in their own
+       testbench at typical, 4 + 4 matching events, a compressed trial for
+       the comparator's offset samples); ``.ci/run`` prints the time of
+       every testbench and its own CPU time.
+     - Section 8: 170 CPU-minutes for the whole of .ci/run.
+   * - R13
+     - The comparator's reference replica (250 fF) and the comparator
+       testbench's stand-in bin no longer matched Cint.
+     - moderate
+     - The replica is Cint's own size (17.0 um square); the comparator
+       testbench loads the comparator with both drawn counters and their
+       followers.
+     - comparator.trip_error_mv 0.00, -0.15, 0.46 mV and kick 0.037, 0.043, 0.124 mV at typical,
+       slow_cold and fast_hot.
+   * - R14, R15
+     - A converged channel costs more than its budget, and the CPU table
+       did not add up.
+     - serious
+     - Budget set from timed converged runs; every testbench listed.
+     - Section 8.
+   * - R16
+     - Poisson firings cannot simply deliver 64 early counts: some land in
+       the SPAD's dead time.
+     - serious
+     - Firings continue until 66 early events are certain for a dead time
+       of up to 22 ns (the front end's is 16 to 20 ns); the channel
+       testbench writes the event pulse, and the post script pairs each
+       pulse with its firing.
+     - Channel testbench: 95 events made and 67 firings lost in
+       dead time at typical, no bin error.
+   * - R17
+     - A first reset with cal_start low leaves the code undefined.
+     - serious
+     - The rule that cal_start is high at the first reset is stated in
+       the README's pin table.
+     - The logic and Icarus reset tests are not built yet (pending list).
+   * - R18
+     - A 5 % window for the code-32 step fails with a wiring-dominated Cp.
+     - serious
+     - Cint set from the extraction: 17.0 um square.
+     - trim.step_code32_mv 5.981 mV at typical; trim rows at three
+       corners as in R2; trim with Cint scaled by 0.8 and 1.25 in
+       section 7.
+   * - R19
+     - A slowly recharging anode re-triggered the front end (43 events for
+       32 firings in one matching sample).
+     - serious
+     - Hysteresis on the SPAD input: a keeper on the sense node re-arms the
+       input only below about 0.59 V.
+     - frontend testbench (200 kohm to 5 Mohm quench, 50 mV ripple on the
+       SPAD return): no extra or missing event at three corners and over
+       30 samples; matching.extra_events 0 in every sample.  Without the
+       ripple the old front end made no extra event either at converged
+       options; with it, it made one at 5 Mohm.
+   * - R20
+     - Bin matching failed on converged runs, and the late events of its
+       testbench fired at the crossing itself.
+     - serious
+     - Late events 4 ns after their crossing, both bins 30 ns apart; the
+       drawn latch's two select drivers laid alike.
+     - matching.step_diff_pct over 30 samples |mean| + 3 sigma 3.96 % (mean -0.53 %, sigma 1.14 %), met; the
+       matching testbench's select widths differ by 16.6 ps sigma (mean 0.5 ps) between the
+       bins.
+
+
+4. Drawn core
+=============
+
+The latch, the counter (one cell, placed twice) and the follower are drawn
+by Magic Tcl scripts in ``layout/`` with the kit's device generators.  Each
+has a configuration of kind analog in ``signoff/`` with one row on the
+block alone, and the channel configuration simulates all three from their
+extracted netlists.  The results of the sign-off run of section 8 are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 50
+
+   * - Block
+     - Area
+     - Wiring
+     - DRC, LVS
+     - Own row
+   * - latch
+     - 384.6 um2
+     - 87.7 fF
+     - clean, match
+     - latch_resolve 1.17, 1.54, 0.96 ns against 1.0 ns, not met (pending
+       list); select widths of both bins within 4 ps
+   * - counter
+     - 508.1 um2
+     - 19.5 fF
+     - clean, match
+     - counter_pedestal -0.033, -0.015, -0.056 mV, met
+   * - follower
+     - 121.0 um2
+     - 16.2 fF
+     - clean, match
+     - follower_settling 374, 351, 417 ns, met
+
+The input pair of the latch is four identical units a side in one
+orientation with a dummy at each end, and its two halves are mirrored.  M1
+is drawn once in the counter cell, so both bins carry the same device.  The
+planted layout fault moves the via that joins one input device to its
+x-node track onto that device's source, which shorts the node to the tail;
+the latch configuration's fault check finds it by LVS.
+
+
+5. Convergence
+==============
+
+``make convergence`` runs each testbench at typical as committed and again
+with its largest time step halved and its reltol divided by three, and
+compares every figure that a row judges.  A figure is converged when the
+two differ by less than a tenth of its row's tolerance: 0.3 % for a step,
+1 ps for the bin boundary, and otherwise a tenth of the row's half window
+or of a one-sided limit.  A testbench whose rows are all mismatch rows is
+compared on its first sample.  The design moved while the pairs were run,
+so each line names the revision that it ran.
+
+The figures, both values and the verdict are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 13 13 10 10 12 12
+
+   * - Figure
+     - As committed
+     - Refined
+     - Difference
+     - Allowed
+     - Verdict
+     - Revision
+   * - counter.first_step_error_pct
+     - 0.047247
+     - 0.0435856
+     - -0.00366
+     - 0.2
+     - converged
+     - ab07c30
+   * - counter.pedestal_mv
+     - -0.033
+     - -0.033
+     - +0
+     - 0.1
+     - converged
+     - ab07c30
+   * - counter.residue_mv
+     - 0.001
+     - 0.001
+     - +0
+     - 0.05
+     - converged
+     - ab07c30
+   * - counter.step_mv
+     - 6.87875
+     - 6.883
+     - +0.00425
+     - 0.02064
+     - converged
+     - ab07c30
+   * - counter.width_slope_pct
+     - 1.43009
+     - 1.42561
+     - -0.00448
+     - 0.07
+     - converged
+     - ab07c30
+   * - follower.settle_ns
+     - 374.076
+     - 374.118
+     - +0.042
+     - 100
+     - converged
+     - ab07c30
+   * - receiver.delay_ns
+     - 1.68687
+     - 1.68668
+     - -0.00019
+     - 0.2
+     - converged
+     - ab07c30
+   * - receiver.off_na
+     - 5.36935
+     - 5.41572
+     - +0.0464
+     - 1
+     - converged
+     - ab07c30
+   * - level_up.delay_ns
+     - 0.682202
+     - 0.682178
+     - -2.4e-05
+     - 0.1
+     - converged
+     - ab07c30
+   * - bias.i_core_ua
+     - 0.991267
+     - 0.991267
+     - +0
+     - 0.2
+     - converged
+     - ab07c30
+   * - vs_buffer.burst_mv
+     - 0.1088
+     - 0.0899
+     - -0.0189
+     - 0.1
+     - converged
+     - ab07c30
+   * - vs_buffer.phase_margin_deg
+     - 74.9079
+     - 74.9079
+     - +0
+     - 6
+     - converged
+     - ab07c30
+   * - comparator.kick_mv
+     - 0.037
+     - 0.037
+     - +0
+     - 0.02
+     - converged
+     - ab07c30
+   * - comparator.trip_error_mv
+     - -0.0015
+     - 2.04628e-14
+     - +0.0015
+     - 0.1
+     - converged
+     - ab07c30
+   * - comparator_offset.trip_error_mv (sample 1)
+     - 1.22
+     - 1.22
+     - +0
+     - 0.1
+     - converged
+     - ab07c30
+   * - droop.droop_lsb
+     - 0.0173333
+     - 0.0173333
+     - +0
+     - 0.05
+     - converged
+     - ab07c30
+   * - crossing.split_events
+     - 0
+     - 0
+     - +0
+     - 0
+     - converged
+     - ab07c30
+   * - trim.lsb_pct
+     - 1.12685
+     - 1.11833
+     - -0.00852
+     - 0.12
+     - converged
+     - 8f2f4d9
+   * - trim.monotonic
+     - 1
+     - 1
+     - +0
+     - 0.1
+     - converged
+     - 8f2f4d9
+   * - trim.span_down_pct
+     - 35.4553
+     - 35.6324
+     - +0.177
+     - 3
+     - converged
+     - 8f2f4d9
+   * - trim.span_up_pct
+     - 35.776
+     - 35.3329
+     - -0.443
+     - 3
+     - converged
+     - 8f2f4d9
+   * - matching.extra_events (sample 1)
+     - 0
+     - 0
+     - +0
+     - 0
+     - converged
+     - 8f2f4d9
+   * - matching.step_diff_pct (sample 1)
+     - -0.600208
+     - -0.582675
+     - +0.0175
+     - 0.5
+     - converged
+     - 8f2f4d9
+   * - boundary.offset_ps (sample 1)
+     - -591.8
+     - -595.7
+     - -3.9
+     - 1
+     - not converged
+     - ab07c30
+   * - boundary.offset_ps (sample 1), 10 steps
+     - -590.33
+     - -594.24
+     - -3.91
+     - 1
+     - not converged
+     - 0928094
+   * - rate.isolated_step_mv
+     - 5.84073
+     - 5.86343
+     - +0.0227
+     - 0.0175
+     - not converged
+     - 625573f
+   * - rate.burst_error_pct
+     - -0.17462
+     - -0.0912389
+     - +0.0834
+     - 0.05
+     - not converged
+     - 625573f
+   * - rate.poisson_error_pct
+     - 0.00593378
+     - -0.0609679
+     - -0.0669
+     - 0.05
+     - not converged
+     - 625573f
+   * - channel.code
+     - 35
+     - 34
+     - -1
+     - 0
+     - not converged
+     - f060da9
+   * - channel.step_mv
+     - 5.9943
+     - 5.94446
+     - -0.0498
+     - 0.018
+     - not converged
+     - f060da9
+   * - channel.step_pretrim_mv
+     - 5.78941
+     - 5.80634
+     - +0.0169
+     - 0.0174
+     - converged
+     - f060da9
+   * - channel.dnl_lsb
+     - 0.00607607
+     - 0.00486782
+     - -0.00121
+     - 0.05
+     - converged
+     - f060da9
+   * - channel.bin_errors
+     - 0
+     - 0
+     - +0
+     - 0
+     - converged
+     - f060da9
+   * - energy.event_pj
+     - 1.14118
+     - 1.1643
+     - +0.0231
+     - 0.1
+     - converged
+     - 64ddc93
+   * - frontend.width_ns
+     - 2.3405
+     - 2.334
+     - -0.0065
+     - 0.05
+     - converged
+     - 69d71c9
+   * - frontend.extra_events
+     - 0
+     - 0
+     - +0
+     - 0
+     - converged
+     - 69d71c9
+   * - latch.resolve_ns
+     - 1.26211
+     - 1.26185
+     - -0.00026
+     - 0.1
+     - converged
+     - 625573f
+
+Three testbenches are not converged.  The rate testbench's steps moved by
+0.39 % between reltol 3e-4 and 1e-4, and its burst and Poisson errors by
+0.08 and 0.07 % against 0.05 %; at 1e-4 the largest step no longer mattered
+(burst error -0.108 against -0.091 %).  The channel's calibration settled
+one code lower in the refined run (34 against 35), which moves the step by
+one code's 1.1 %; the step before trim moved by 0.29 %.  A search decides
+each bit on a fall that may lie within 0.3 % of 192 mV, so its result can
+flip under any perturbation of that size.  Both stay open in the pending
+list, because reltol 1e-4 on every photon-path testbench does not fit the
+CPU budget of section 8.  The boundary testbench's offset moved by 3.9 ps
+with half the largest step, with eight bisection steps and with ten, so the
+shift is the time step's (design notes 6.8).
+
+
+6. Corner crossings
+===================
+
+Each block's shortest testbenches were run once at the crossings of the
+specified ranges by ``make crossings`` (revision 6271dc2): fast transistors at
+1.71 V, 3.135 V and 70 C; slow transistors with low passives at 0 C; fast
+transistors with high passives at the high supplies and 70 C; and slow
+transistors at the low supplies and 70 C.  The generated table is kept in
+``doc/crossings/table.md``.  Every block kept working.  Three rows missed
+at a crossing, and each is on the pending list:
+
+* the trim resolution is 1.28 % at ff with high passives, against
+  1.2 %, because the high MIM corner with fast junctions raises Cp/Cint;
+* the event is 3.26 ns wide at ss, 1.71 V and 70 C, against 2 to 3 ns;
+* the counter's width slope is 1.46 to 1.65 %, as at the corners.
+
+The rate testbench's two rows read not measured in that table, because its schedule was regenerated while the run went on.  Run again at the four crossings on revision fb2f0a3: burst error -0.33 to -0.004 % and Poisson error -0.21 to +0.005 %, met.
+
+
+7. One-off runs
+===============
+
+The review's one-off runs are made by ``make records`` and are not part of
+CI.  Their results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Run
+     - Result
+   * - Trim with Cint scaled by 0.8 and 1.25 (``make records``, every block as its schematic, three corners)
+     - All trim rows met at the three corners with Cint x 0.8 (span down 31.0 to 34.9 %, up 31.2 to 33.6 %, resolution 1.12 to 1.18 %; 6.36 to 6.57 mV at code 32) and with Cint x 1.25 (spans as before, resolution 0.74 to 0.78 %).  With Cint x 1.25 the largest step, at code 63, is 5.61 to 5.70 mV, under 5.76 mV, so the search could not reach 6.0 mV; these runs use the counter's schematic, whose Cp is smaller than the drawn one's, so they overstate that case and understate the 0.8 case.
+   * - Reset released 0.2 ns before and after a PHI crossing (channel at typical)
+     - not made: both runs were stopped to keep the sign-off run within its time limits (pending list)
+   * - Matching over a second set of 30 seeds
+     - 16 of the 30 samples ran before the run was stopped: mean 0.10 %, sigma 1.24 %, |mean| + 3 sigma 3.81 %, no extra event (seed 2)
+   * - Every one of the 64 codes in one transient (typical, revision b9659f3)
+     - span down 35.1 %, span up 35.4 %, resolution 1.14 %, monotonic, 5.84 mV at code 32, met
+
+
+8. Runs
+=======
+
+Every figure of sections 1 to 4 comes from ``.ci/run`` on a clean clone of
+revision d73331c, beside the shared folder and with an empty home folder,
+on the 8-core development machine while other simulations shared it.  It
+ended SIGNOFF FAIL only on the trim resolution at fast_hot (1.26 %), whose
+Vs sweep had not converged (design notes 4.9); every other failing row is
+on the pending list.  The trim rows come from ``signoff sim
+signoff/todrik.toml trim`` on revision 1f9132b, which mends that sweep:
+1.19 % at fast_hot.  The frame testbench's figures come from ``.ci/run`` on
+revision 1f9132b.
+
+The whole ``.ci/run`` took 32.8 minutes and 170 CPU-minutes (168.6 user,
+1.4 system, from the shell's own count), within the 200 CPU-minutes that a
+2-core CI machine allows.  The time of each testbench is listed below, from
+the start of each run to its log's last line: each run is one ngspice
+thread, but runs waited for cores on the shared machine, so the figures
+are upper bounds, and their sum exceeds the measured CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
 
    * - Testbench
-     - Runs in the check
-     - CPU time a run
-   * - channel
-     - three corners
-     - 16 min at typical alone, about 20 min with the machine shared
-   * - matching
-     - 30 samples
-     - about 100 s
-   * - boundary
-     - 30 samples
-     - about 38 s
-   * - comparator
-     - three corners and 30 samples
-     - about 56 s
-   * - trim
-     - three corners
-     - about 2 min
-   * - vs_buffer
-     - three corners
-     - about 1 min
-   * - crossing
-     - three corners
-     - 42 s alone, 2 min shared
-   * - droop, energy
-     - one corner each
-     - 31 s, 3.4 min shared
-   * - counter, follower, receiver, level_up, bias
-     - three corners
-     - 2.5 to 11 s
+     - Runs
+     - Minutes in all
+     - Minutes a run
+   * - counter/counter
+     - 3
+     - 0.6
+     - 0.20
+   * - follower/follower
+     - 3
+     - 0.0
+     - 0.00
+   * - latch/latch
+     - 3
+     - 0.3
+     - 0.10
+   * - todrik/bias
+     - 3
+     - 0.0
+     - 0.00
+   * - todrik/boundary
+     - 30
+     - 13.6
+     - 0.45
+   * - todrik/channel
+     - 3
+     - 81.7
+     - 27.23
+   * - todrik/comparator
+     - 3
+     - 1.4
+     - 0.47
+   * - todrik/comparator_offset
+     - 30
+     - 12.7
+     - 0.42
+   * - todrik/counter
+     - 3
+     - 0.5
+     - 0.17
+   * - todrik/crossing
+     - 3
+     - 8.1
+     - 2.70
+   * - todrik/droop
+     - 1
+     - 0.4
+     - 0.40
+   * - todrik/energy
+     - 1
+     - 1.3
+     - 1.30
+   * - todrik/follower
+     - 3
+     - 0.0
+     - 0.00
+   * - todrik/frame
+     - 1
+     - 20.7
+     - 20.70
+   * - todrik/frontend
+     - 33
+     - 8.8
+     - 0.27
+   * - todrik/level_up
+     - 3
+     - 0.1
+     - 0.03
+   * - todrik/matching
+     - 30
+     - 27.0
+     - 0.90
+   * - todrik/rate
+     - 3
+     - 7.8
+     - 2.60
+   * - todrik/receiver
+     - 3
+     - 0.0
+     - 0.00
+   * - todrik/trim
+     - 3
+     - 5.5
+     - 1.83
+   * - todrik/vs_buffer
+     - 3
+     - 2.6
+     - 0.87
+   * - all testbenches
+     -
+     - 193.3
+     -

@@ -49,31 +49,38 @@ The channel's pins are listed below. Digital levels are 1.8 V CMOS.
 
 ## 3. Results
 
-The figures below are from the schematic (every leaf block as transistors,
-no layout extracted yet), made by `signoff run signoff/todrik.toml` on this
-revision, the check that CI makes. Rows marked pending stand in
-`signoff/pending` with the reason.
+The figures below come from `signoff run signoff/todrik.toml`, the check
+that CI makes, run by `.ci/run` on a clean clone of revision d73331c, with
+the latch, both counters and both followers simulated from their extracted
+layouts and every other block as its schematic. The trim rows are from
+`signoff sim signoff/todrik.toml trim` on revision 1f9132b, whose trim
+testbench solves its Vs sweep with more iterations (at d73331c the
+resolution read 1.26 % at fast_hot from a sweep that had not converged).
+Rows marked pending stand in `signoff/pending` with their reason and
+attempts.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | bin errors, whole channel (`channel.bin_errors`) | 0 | 0 | 0 | 0 | met |
-| calibrated step (`channel.step_mv`) | 5.76 to 6.24 mV | 5.72 | 5.82 | 6.58 | pending |
-| step at code 32 before trim (`channel.step_pretrim_mv`) | reported | 5.12 | 5.06 | 5.05 | stretch |
-| DNL over 64 counts (`channel.dnl_lsb`) | ±0.5 LSB | 0.034 | 0.17 | 0.050 | met |
-| idle current (`channel.idle_ua`) | 20 µA at typical | 10.9 | 8.4 | 15.0 | met |
+| calibrated step (`channel.step_mv`) | 5.76 to 6.24 mV | 5.991 | 5.938 | 6.050 | met |
+| step at code 32 before trim (`channel.step_pretrim_mv`) | reported | 5.91 | 5.73 | 6.26 | stretch |
+| DNL over 64 counts (`channel.dnl_lsb`) | ±0.5 LSB | 0.0066 | 0.0056 | 0.0044 | met |
+| idle current (`channel.idle_ua`) | 20 µA at typical | 14.4 | 10.9 | 20.0 | met |
 | calibration time (`channel.cal_time_us`) | 6 µs | 5.12 | 5.12 | 5.12 | stretch, met |
 | split events at the crossing (`crossing.split_events`) | 0 | 0 | 0 | 0 | met |
-| trim span down (`trim.span_down_pct`) | ≥ 30 % | 33.6 | 34.4 | 30.7 | met |
-| trim span up (`trim.span_up_pct`) | ≥ 30 % | 35.2 | 32.5 | 34.9 | met |
-| trim resolution (`trim.lsb_pct`) | ≤ 1.2 % | 1.12 | 1.04 | 1.13 | met |
-| bin boundary, 30 samples (`boundary.offset_ps`) | σ ≤ 16.7 ps | σ 10.7, mean −512 | | | met |
-| bin matching, 30 samples (`matching.step_diff_pct`) | \|mean\| + 3σ ≤ 5 % | 8.4 | | | pending |
-| hold droop over 20 µs (`droop.droop_lsb`) | 0.5 LSB at fast_hot | 0.018 | | 0.033 | met |
-| energy per event (`energy.event_pj`) | 1.0 pJ at typical | 0.91 | | | met |
-| Vs buffer phase margin (`vs_buffer.phase_margin_deg`) | ≥ 60° | 80.3 | 82.3 | 78.3 | met |
+| trim span down (`trim.span_down_pct`) | ≥ 30 % | 35.2 | 36.3 | 32.9 | met |
+| trim span up (`trim.span_up_pct`) | ≥ 30 % | 35.1 | 35.5 | 33.3 | met |
+| trim resolution (`trim.lsb_pct`) | ≤ 1.2 % | 1.15 | 1.14 | 1.19 | met |
+| bin boundary, 30 samples (`boundary.offset_ps`) | σ ≤ 16.7 ps | σ 13.2, mean -591 | | | met |
+| bin matching, 30 samples (`matching.step_diff_pct`) | \|mean\| + 3σ ≤ 5 % | 3.96 | | | met |
+| hold droop over 20 µs (`droop.droop_lsb`) | 0.5 LSB at fast_hot |  |  | 0.031 | met |
+| energy per event (`energy.event_pj`) | 1.0 pJ at typical | 1.055 |  |  | pending |
+| Vs buffer phase margin (`vs_buffer.phase_margin_deg`) | ≥ 60° | 74.9 | 77.1 | 73.0 | met |
 
-The model, logic and flow rows, and the drawn latch, counters and
-followers, are not built yet and stand in `signoff/pending`.
+The design review keeps the project's own rows, the drawn blocks, the
+convergence table, the corner-crossing and one-off runs, and the time of
+every testbench. The model, logic and flow rows are not built yet and stand
+in `signoff/pending`.
 
 ## 4. Waveforms
 
