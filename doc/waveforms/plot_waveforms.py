@@ -59,7 +59,7 @@ def calibration_trial(path):
     axes[2].set_xlabel("time (ns)")
     axes[2].legend(loc="upper right", fontsize=8)
 
-    figure.suptitle("First calibration trial, code 32, typical (schematic)", fontsize=10)
+    figure.suptitle("First calibration trial, code 32, typical (drawn latch, counters and followers)", fontsize=10)
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "calibration_trial.png"), dpi=90)
 
@@ -93,7 +93,7 @@ def crossing_events(path):
     axes[2][0].set_ylabel("bin change (mV)")
     for row in axes:
         row[1].legend(loc="upper right", fontsize=7)
-    figure.suptitle("Two avalanches 25 ps apart across the clock crossing, typical (schematic)",
+    figure.suptitle("Two avalanches 25 ps apart across the clock crossing, typical (drawn latch and counters)",
                     fontsize=10)
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "crossing_events.png"), dpi=90)

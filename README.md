@@ -99,7 +99,7 @@ only after the latch has resolved.
 
 ![Events at the crossing](doc/waveforms/crossing_events.png)
 
-Both plots are redrawn by `make waveforms`, which reruns the two testbenches
+Both plots were redrawn on revision 1f9132b by `make waveforms`, which reruns the two testbenches
 with those nodes saved (`doc/waveforms/waveforms.toml`) and plots them with
 `doc/waveforms/plot_waveforms.py`. Plotting needs matplotlib, which the
 checks do not use.
