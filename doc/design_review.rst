@@ -142,7 +142,7 @@ The cases, their status and the run that shows each are listed below.
      - open
      - Cp carries a MIM share (1.5 um square) that tracks Cint.
      - Trim testbench at the crossings (section 6): spans met, but the
-       resolution is 1.28 % at ff with high passives against 1.2 %
+       resolution is 1.23 % at ff with high passives against 1.2 %
        (pending list).
    * - 5
      - Auto-zero release raced the first inject.
@@ -640,6 +640,8 @@ at a crossing, and each is on the pending list:
 
 * the trim resolution is 1.28 % at ff with high passives, against
   1.2 %, because the high MIM corner with fast junctions raises Cp/Cint;
+  with the mended Vs sweep (design notes 4.9) it is 1.23 % (``signoff sim
+  doc/crossings/crossings.toml trim`` on revision 49a0437);
 * the event is 3.26 ns wide at ss, 1.71 V and 70 C, against 2 to 3 ns;
 * the counter's width slope is 1.46 to 1.65 %, as at the corners.
 
