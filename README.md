@@ -120,7 +120,7 @@ runs the whole channel and `make check` runs the tests:
 |---|---|
 | `make channel` | builds the netlists and the co-simulation library, then runs the whole channel at typical and prints its figures |
 | `make waveforms` | reruns the two waveform testbenches at typical and redraws the plots of section 4 |
-| `make pictures` | redraws the layout pictures in `doc/layout/` from the built GDS |
+| `make pictures` | redraws the layout pictures in `doc/layout/` from the built GDS (needs the klayout Python module) |
 | `make check` | builds everything, runs the Python tests, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` (this is what CI runs) and prints the time of each testbench |
 | `make convergence` | runs each testbench at typical as committed and with half its largest step and a third of its reltol, and tabulates the figures (outside CI) |
 | `make crossings` | runs each block's shortest testbenches at the crossings of the specified ranges, `doc/crossings/crossings.toml` (outside CI) |
