@@ -38,7 +38,7 @@ is that of the failing case as found: serious means a binding row fails.
        StrongARM; the late bin carries the same network, parked alike.
      - Comparator testbench on both drawn counters with their followers:
        trip error 0.00, -0.15, 0.46 mV, kick 0.037, 0.043, 0.124 mV, met.  Offset over 30 samples
-       (compressed trial): |mean| + 3 sigma 2.21 mV (mean -0.003 mV, sigma 0.74 mV, 30 samples), not met (pending
+       (compressed trial): \|mean\| + 3 sigma 2.21 mV (mean -0.003 mV, sigma 0.74 mV, 30 samples), not met (pending
        list).  channel.step_mv 5.991, 5.938, 6.050 mV, met.
    * - R2
      - The untrimmed step moves over corners by more than a 6-bit trim
@@ -89,8 +89,8 @@ is that of the failing case as found: serious means a binding row fails.
        room for the spread of a 30-sample estimate.
      - serious
      - M1 of 7 um2 of gate; 0.8 % systematic and 1.0 % random.
-     - matching.step_diff_pct over 30 samples: |mean| + 3 sigma 3.96 % (mean -0.53 %, sigma 1.14 %), met.  Second
-       30-seed set: 16 of 30 samples, |mean| + 3 sigma 3.81 % (section 7).
+     - matching.step_diff_pct over 30 samples: \|mean\| + 3 sigma 3.96 % (mean -0.53 %, sigma 1.14 %), met.  Second
+       30-seed set: 16 of 30 samples, \|mean\| + 3 sigma 3.81 % (section 7).
 
 
 2. Cases from a second reading of the plan
@@ -279,7 +279,7 @@ Each is listed below with its fix and the test or run that covers it now.
      - serious
      - Late events 4 ns after their crossing, both bins 30 ns apart; the
        drawn latch's two select drivers laid alike.
-     - matching.step_diff_pct over 30 samples |mean| + 3 sigma 3.96 % (mean -0.53 %, sigma 1.14 %), met; the
+     - matching.step_diff_pct over 30 samples \|mean\| + 3 sigma 3.96 % (mean -0.53 %, sigma 1.14 %), met; the
        matching testbench's select widths differ by 16.6 ps sigma (mean 0.5 ps) between the
        bins.
 
@@ -665,7 +665,7 @@ CI.  Their results are listed below.
    * - Reset released 0.2 ns before and after a PHI crossing (channel at typical)
      - not made: both runs were stopped to keep the sign-off run within its time limits (pending list)
    * - Matching over a second set of 30 seeds
-     - 16 of the 30 samples ran before the run was stopped: mean 0.10 %, sigma 1.24 %, |mean| + 3 sigma 3.81 %, no extra event (seed 2)
+     - 16 of the 30 samples ran before the run was stopped: mean 0.10 %, sigma 1.24 %, \|mean\| + 3 sigma 3.81 %, no extra event (seed 2)
    * - Every one of the 64 codes in one transient (typical, revision b9659f3)
      - span down 35.1 %, span up 35.4 %, resolution 1.14 %, monotonic, 5.84 mV at code 32, met
 
