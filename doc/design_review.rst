@@ -117,15 +117,15 @@ The cases, their status and the run that shows each are listed below.
      - fixed
      - Reset clears the code only while cal_start is high; the cal_start
        synchroniser is emptied when the clock stops.
-     - Frame testbench at typical: code @FRAME_CODE@ kept (change
-       @FRAME_CHANGE@), second-frame step @FRAME_STEP@.
+     - Frame testbench at typical: code 33 kept (change
+       0), second-frame step 5.986 mV.
    * - 2
      - Nothing stopped counting during read, so the outputs moved while
        they were sampled.
      - fixed
      - The front end starts no event from the SPAD while read is high;
        a pulse already started finishes.
-     - Frame testbench, SPAD firing through read: read drift @READ_DRIFT@
+     - Frame testbench, SPAD firing through read: read drift 0.002 mV
        at typical; channel testbench, no blocked firing made an event at
        any corner.
    * - 3
@@ -223,7 +223,7 @@ Each is listed below with its fix and the test or run that covers it now.
        testbench at typical, 4 + 4 matching events, a compressed trial for
        the comparator's offset samples); ``.ci/run`` prints the time of
        every testbench and its own CPU time.
-     - Section 8: 170 CPU-minutes for the whole of .ci/run.
+     - Section 8: 143 CPU-minutes for the whole of ``.ci/run``.
    * - R13
      - The comparator's reference replica (250 fF) and the comparator
        testbench's stand-in bin no longer matched Cint.
@@ -674,21 +674,19 @@ CI.  Their results are listed below.
 =======
 
 Every figure of sections 1 to 4 comes from ``.ci/run`` on a clean clone of
-revision d73331c, beside the shared folder and with an empty home folder,
-on the 8-core development machine while other simulations shared it.  It
-ended SIGNOFF FAIL only on the trim resolution at fast_hot (1.26 %), whose
-Vs sweep had not converged (design notes 4.9); every other failing row is
-on the pending list.  The trim rows come from ``signoff sim
-signoff/todrik.toml trim`` on revision 1f9132b, which mends that sweep:
-1.19 % at fast_hot.  The frame testbench's figures come from ``.ci/run`` on
-revision 1f9132b.
+revision 1f9132b, beside the shared folder and with an empty home folder,
+on the 8-core development machine.  It ended SIGNOFF OPEN for the channel
+and the latch and SIGNOFF PASS for the counter and the follower; every
+failing row is on the pending list.  An earlier run on revision d73331c
+gave the same figures but for the trim resolution at fast_hot (1.26 %),
+whose Vs sweep had not converged (design notes 4.9).
 
-The whole ``.ci/run`` took 32.8 minutes and 170 CPU-minutes (168.6 user,
-1.4 system, from the shell's own count), within the 200 CPU-minutes that a
+The whole ``.ci/run`` took 24.9 minutes and 143 CPU-minutes (142.0 user,
+1.2 system, from the shell's own count), within the 200 CPU-minutes that a
 2-core CI machine allows.  The time of each testbench is listed below, from
 the start of each run to its log's last line: each run is one ngspice
-thread, but runs waited for cores on the shared machine, so the figures
-are upper bounds, and their sum exceeds the measured CPU time.
+thread, so the figure is close to its CPU time where the run did not wait
+for a core.
 
 .. list-table::
    :header-rows: 1
@@ -700,8 +698,8 @@ are upper bounds, and their sum exceeds the measured CPU time.
      - Minutes a run
    * - counter/counter
      - 3
-     - 0.6
-     - 0.20
+     - 0.5
+     - 0.17
    * - follower/follower
      - 3
      - 0.0
@@ -716,19 +714,19 @@ are upper bounds, and their sum exceeds the measured CPU time.
      - 0.00
    * - todrik/boundary
      - 30
-     - 13.6
-     - 0.45
+     - 8.5
+     - 0.28
    * - todrik/channel
      - 3
-     - 81.7
-     - 27.23
+     - 63.8
+     - 21.27
    * - todrik/comparator
      - 3
-     - 1.4
-     - 0.47
+     - 1.2
+     - 0.40
    * - todrik/comparator_offset
      - 30
-     - 12.7
+     - 12.5
      - 0.42
    * - todrik/counter
      - 3
@@ -736,53 +734,53 @@ are upper bounds, and their sum exceeds the measured CPU time.
      - 0.17
    * - todrik/crossing
      - 3
-     - 8.1
-     - 2.70
+     - 8.9
+     - 2.97
    * - todrik/droop
      - 1
-     - 0.4
-     - 0.40
+     - 0.2
+     - 0.20
    * - todrik/energy
      - 1
-     - 1.3
-     - 1.30
+     - 0.8
+     - 0.80
    * - todrik/follower
      - 3
      - 0.0
      - 0.00
    * - todrik/frame
      - 1
-     - 20.7
-     - 20.70
+     - 15.5
+     - 15.50
    * - todrik/frontend
      - 33
-     - 8.8
-     - 0.27
+     - 6.9
+     - 0.21
    * - todrik/level_up
      - 3
-     - 0.1
-     - 0.03
+     - 0.0
+     - 0.00
    * - todrik/matching
      - 30
-     - 27.0
-     - 0.90
+     - 12.5
+     - 0.42
    * - todrik/rate
      - 3
-     - 7.8
-     - 2.60
+     - 7.2
+     - 2.40
    * - todrik/receiver
      - 3
      - 0.0
      - 0.00
    * - todrik/trim
      - 3
-     - 5.5
-     - 1.83
+     - 10.9
+     - 3.63
    * - todrik/vs_buffer
      - 3
-     - 2.6
-     - 0.87
+     - 1.4
+     - 0.47
    * - all testbenches
      -
-     - 193.3
+     - 151.9
      -

@@ -50,14 +50,10 @@ The channel's pins are listed below. Digital levels are 1.8 V CMOS.
 ## 3. Results
 
 The figures below come from `signoff run signoff/todrik.toml`, the check
-that CI makes, run by `.ci/run` on a clean clone of revision d73331c, with
+that CI makes, run by `.ci/run` on a clean clone of revision 1f9132b, with
 the latch, both counters and both followers simulated from their extracted
-layouts and every other block as its schematic. The trim rows are from
-`signoff sim signoff/todrik.toml trim` on revision 1f9132b, whose trim
-testbench solves its Vs sweep with more iterations (at d73331c the
-resolution read 1.26 % at fast_hot from a sweep that had not converged).
-Rows marked pending stand in `signoff/pending` with their reason and
-attempts.
+layouts and every other block as its schematic. The run ended SIGNOFF OPEN:
+every failing row is on `signoff/pending` with its reason and attempts.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
