@@ -83,7 +83,7 @@ waveforms: all
 	    $(WAVE_RUNS).crossing_waves/spec/crossing_waves/typical/waves.txt
 
 # ---------------------------------------------------------------- records
-# Longer runs made outside CI; their tables are kept in doc/design_review.rst
+# Longer runs made outside CI; their tables are kept in the design review
 CONVERGED := counter follower receiver level_up bias frontend vs_buffer \
              comparator comparator_offset crossing rate droop energy trim matching \
              boundary frame channel
