@@ -12,7 +12,7 @@ CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists cosim layouts pictures events channel waveforms check clean
-.PHONY: convergence crossings records
+.PHONY: convergence crossings records datasheet
 
 all: netlists cosim layouts
 
@@ -81,6 +81,14 @@ waveforms: all
 	python3 doc/waveforms/plot_waveforms.py \
 	    $(WAVE_RUNS).trial_waves/spec/trial_waves/typical/trial.txt \
 	    $(WAVE_RUNS).crossing_waves/spec/crossing_waves/typical/waves.txt
+
+# ---------------------------------------------------------------- datasheet
+# The datasheet's curves and tables, from the folders of the last
+# `signoff run signoff/todrik.toml` (needs matplotlib); RUN names that run
+RUN ?= the last sign-off run in build/signoff/todrik
+
+datasheet:
+	python3 doc/datasheet/plot_datasheet.py build/signoff/todrik/spec "$(RUN)"
 
 # ---------------------------------------------------------------- records
 # Longer runs made outside CI; their tables are kept in the design review
