@@ -94,7 +94,7 @@ datasheet:
 # Longer runs made outside CI; their tables are kept in the design review
 CONVERGED := counter follower receiver level_up bias frontend vs_buffer \
              comparator comparator_offset crossing rate droop energy trim matching \
-             boundary frame channel
+             boundary frame channel model
 CROSSED   := frontend latch counter follower vs_buffer comparator receiver \
              level_up bias rate trim crossing
 

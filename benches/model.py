@@ -8,10 +8,14 @@ prints the model's figures against it.
 
 Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs in
 $SIGNOFF_DIR.  --refine halves every largest time step and divides reltol by
-three, for the convergence table.
+three, for the convergence table.  --code, --seed and --events set the
+transistor run's code (the model's calibrated code by default), the seed of
+its firing times and their number, so other cases can be checked.
 
-Usage: python3 benches/model.py [--refine]
+Usage: python3 benches/model.py [--refine] [--code N] [--seed N] [--events N]
 """
+
+import argparse
 
 import math
 import os
@@ -397,11 +401,11 @@ def bin_runs(runner, vs):
 
 
 # ---------------------------------------------------------------- transistor check
-def check_schedule():
-    rng = random.Random(SEED)
+def check_schedule(seed=SEED, events=CHECK_EVENTS):
+    rng = random.Random(seed)
     times = []
     time = 60.0
-    while len(times) < CHECK_EVENTS:
+    while len(times) < events:
         time += CHECK_DEAD + rng.expovariate(1.0 / CHECK_WAIT)
         # move into the next early window if the draw left it
         cycle = math.floor((time - RISE_CROSSING) / PERIOD)
@@ -444,7 +448,15 @@ def check_run(runner, code, times):
 
 # ---------------------------------------------------------------- main
 def main(argv):
-    runner = Runner("--refine" in argv[1:])
+    parser = argparse.ArgumentParser(description="model block runs and transistor check")
+    parser.add_argument("--refine", action="store_true")
+    parser.add_argument("--code", type=int, choices=range(model.CODES), metavar="0..63")
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--events", type=int, default=CHECK_EVENTS)
+    options = parser.parse_args(argv[1:])
+    if options.events < 1:
+        fail("--events must be 1 or more")
+    runner = Runner(options.refine)
 
     sweep = vs_sweep(runner)
     counter = {"nominal": counter_run(runner, "nominal", model.MID_CODE),
@@ -459,15 +471,18 @@ def main(argv):
         fail(str(error))
     parameters.save(os.path.join(runner.folder, "model_parameters.json"))
     channel = model.Channel(parameters)
-    code = channel.calibrate()
-    times = check_schedule()
+    calibrated = channel.calibrate()
+    code = calibrated if options.code is None else options.code
+    times = check_schedule(options.seed, options.events)
     predicted = channel.mean_step(code, [t * 1e-9 for t in times])
     measured = check_run(runner, code, times)
 
     print("# model parameters from block runs at this corner")
     for line in parameters.describe():
         print("# " + line)
-    print("code_model = %d" % code)
+    print("code_model = %d" % calibrated)
+    if code != calibrated:
+        print("# transistor run at code %d, from --code" % code)
     print("step_model_mv = %.4f" % (predicted * 1e3))
     print("step_transistor_mv = %.4f" % (measured * 1e3))
     print("step_error_pct = %.4f" % model.error_pct(predicted, measured))

@@ -62,7 +62,9 @@ xcomp vcap_early vcap_late vtarget autozero autozero_b strobe strobe_b enable en
 +     ib_comp decision vdd33 vdd18 0 comparator
 xload_rx ib_rx ib_rx 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.options reltol=3e-4 trtol=1 klu
+* The errors are judged to 0.05 %, and at reltol 3e-4 the steps still moved
+* by 0.39 % against a third of it, so this testbench runs at 1e-4.
+.options reltol=1e-4 trtol=1 klu
 .tran 0.5n {stop_time} 0 0.5n
 
 .control

@@ -196,9 +196,20 @@ wiring.  Two changes were made:
 Rebuilding the front end's one-shot without its set pulse, a gated width
 reference and removing the StrongARM's x-node precharge were simulated and
 saved 0.025 to 0.05 pJ each at a cost in width tracking or in risk to the
-bin boundary, so they were not taken.  The row stays open; the next step is
-a denser StrongARM tier (shared diffusion and local metal1), which carries
-most of the remaining 0.23 pJ of drawn wiring.
+bin boundary, so they were not taken.
+
+A third attempt split the supplies by block (a copy of the energy
+testbench, not kept): 0.38 pJ in the front end and 0.67 pJ in the latch
+with its select and discharge drivers.  On a trial layout without the
+x-node precharge, with the front end's output inverters halved, the
+channel took 1.006 pJ, and 1.002 pJ with the inverter before them halved
+too.  Halving the width chain's driver or the front end's set-reset latch
+as well reached 0.988 to 0.994 pJ, but each made up to three extra events
+in 2 of the 30 mismatch samples of the frontend testbench, so none of it
+was taken.  The crossing, boundary and matching rows held on that trial.
+The row stays open with its three attempts; what remains is the drawn
+StrongARM tier (shared diffusion and local metal1), which carries most of
+the 0.23 pJ of drawn wiring.
 
 3.8 Crossing sweep clear of the drawn latch's flip
 --------------------------------------------------
@@ -209,6 +220,21 @@ began after the flip at slow_cold, its early reference step was zero, and
 three events read as split.  The sweep now spans 0.8 ns around a 0.62 ns
 latency, and the run ends clear of the next firing's edge, where ngspice
 had stopped with a time step too small.
+
+3.9 Latch resolution time
+-------------------------
+
+The select follows the event by 1.17, 1.54 and 0.96 ns at typical,
+slow_cold and fast_hot on the layout, against the project's 1.0 ns.  The
+enable chain holds the select until the discharge is off (825 ps of lead
+at typical), and halving its long NMOS to 1.2 um on a trial layout gave
+0.98, 1.32 and 0.77 ns with 600 ps of lead (latch testbench), but that
+layout was not DRC clean and was not taken (it also lacked the x-node
+precharge of 3.7).  The drawn StrongARM and grant logic alone take 0.68 to
+1.20 ns to decide, against 0.36 to 0.61 ns on the schematic, so slow_cold
+needs a faster StrongARM with larger devices and more wiring, which the
+energy row does not allow.  The row stays open with
+its three attempts.
 
 4. Vs path
 ==========
@@ -379,6 +405,20 @@ The disabled receiver drew 95 nA at fast_hot through off 2/0.15 PMOS
 devices.  A NOR with the enable and an L = 0.35 output PMOS bring it to
 7.3 nA with a delay of 1.78 ns.
 
+5.10 Comparator offset over mismatch
+------------------------------------
+
+The residual offset over 30 samples is 2.21 mV (mean and 3 sigma, sigma
+0.74 mV) against the 1 mV of its row.  The preamplifier's own offset is
+stored on the coupling capacitors, and the second stage and StrongARM come
+after a gain of 57, so what remains is mostly the auto-zero switches'
+charge, which reaches the bin side divided by Cc.  Doubling Cc to 200 fF
+(a trial netlist, comparator_offset testbench) gave sigma 0.51 mV but a
+mean of -0.84 mV, 2.38 mV in all, and a trip error of -3.76 mV at
+slow_cold, so it was not taken.  From the two sizes, 0.62 mV of sigma
+scales with 1/Cc and 0.40 mV does not, so 3 sigma stays above 1.2 mV for
+any Cc.  The row stays open with its three attempts.
+
 6. Channel testbenches
 ======================
 
@@ -465,3 +505,65 @@ way, so the row's sigma over 30 samples should move much less, but only
 the first sample was run refined.  The offset itself is not converged to
 1 ps, and a 5 ps step would cost twice the CPU time that the plan gives the
 testbench.  It stays open.
+
+7. Model, search logic and flow
+===============================
+
+7.1 Counter parameters read against a stiff Vs
+----------------------------------------------
+
+The first model bench read Cp/Cint, Vend and the gate coupling from the
+photon path with Vs from a bench source through 10 ohm and 1 nF.  Its step
+at the Vs of code 32 was 5.32 mV, against 5.99 mV from the same path on
+the Vs buffer (typical).  The Vs node is soft at the nanosecond scale: it
+stands 60 mV high 5 ns after a transfer, and the discharge edge moves it
+and Cp together, so Cp starts its transfer from another level.  The model's
+block runs now use the channel's own Vs path, and its Cp/Cint and dVg are
+the effective values of that path.
+
+7.2 Bin steps read to six digits
+--------------------------------
+
+A measure in ngspice keeps six significant digits, so a step read from
+two bin levels near 3.3 V was quantised to 10 uV, and the late-over-early
+ratio came out exactly 1 in one run.  The model bench now reads each bin
+less vdd33 and prints its figures at ten digits.
+
+7.3 Inject step against the time step
+-------------------------------------
+
+The ratio of an inject's step to a SPAD event's step moved from 0.9986 to
+1.0003 between the committed settings and half the largest step with a
+third of reltol, which moves the model's 50 MHz burst error from -0.18 to
+-0.01 % at typical.  The model's calibrated code and its step against the
+transistors were unchanged (code 32, 0.022 and 0.053 %), so the burst
+error is printed but not judged, as noted in the convergence table of the
+design review.
+
+7.4 Model code against the channel's code
+-----------------------------------------
+
+The model calibrates to codes 32, 35 and 26 at typical, slow_cold and
+fast_hot, where the whole channel settles at 33, 35 and 28.  The model
+takes the comparator as ideal and leaves out the auto-zero release and the
+SPAD firing during calibration, and a code is worth 1.1 % of a trial's
+fall, so small differences move the result by a code.  The cause of the
+two codes at fast_hot has not been traced.  The model's step at its code
+agrees with the transistor run at that code within 0.07 %, and its
+calibrated step (5.991, 5.997 and 5.979 mV) lies within 1.2 % of the
+channel's (5.991, 5.938 and 6.050 mV).
+
+7.5 No clock-gating check on the inject gate
+--------------------------------------------
+
+OpenSTA infers a clock-gating check on an AND gate only where the gated
+clock reaches a register.  The inject gate drives only a port, so no check
+appeared in the flow's reports.  The SDC sets the same setup and hold as
+data checks on the gate's enable pin against the rising and falling clock.
+
+7.6 Synthesis clock period in picoseconds
+-----------------------------------------
+
+The stock flow takes the clock period for ABC from the SDC as
+picoseconds, so the 20 ns period would reach ABC as 20 ps.  The flow's
+configuration sets ABC_CLOCK_PERIOD_IN_PS to 20000.

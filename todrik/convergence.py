@@ -23,6 +23,7 @@ import tomllib
 CONFIG = "signoff/todrik.toml"
 FOLDER = "build/convergence"
 RELTOL_FACTOR = 3.0
+REFINE_OPTION = "--refine"
 
 # The tolerance that the specification's wording fixes for these figures.
 # Others take a tenth of their row's half window, or of a one-sided limit.
@@ -88,12 +89,19 @@ def write_refined(config, names):
             raise ConvergenceError(f"no bench named {name} in {CONFIG}")
         bench = dict(benches[name])
         source = bench.get("deck") or bench["command"].split()[-1]
-        refined = os.path.join(FOLDER, os.path.basename(source))
-        with open(source) as handle:
-            text = refine(handle.read(), source)
-        with open(refined, "w") as handle:
-            handle.write(text)
         bench["name"] = f"{name}_refined"
+        with open(source) as handle:
+            text = handle.read()
+        # a command bench that writes its decks from templates refines them itself
+        if "deck" not in bench and REFINE_OPTION in text:
+            bench["command"] += " " + REFINE_OPTION
+            bench["minutes"] = 4 * bench.get("minutes", 30)
+            entries.append("[[bench]]\n" + "".join(
+                f"{key} = {toml_value(value)}\n" for key, value in bench.items()))
+            continue
+        refined = os.path.join(FOLDER, os.path.basename(source))
+        with open(refined, "w") as handle:
+            handle.write(refine(text, source))
         # a finer run takes several times longer than its bench allows
         bench["minutes"] = 4 * bench.get("minutes", 30)
         if "deck" in bench:

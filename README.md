@@ -39,8 +39,8 @@ The channel's pins are listed below. Digital levels are 1.8 V CMOS.
 | spad | input | SPAD anode, 0 to 1.5 V; an event starts near 0.78 V and the input re-arms below about 0.59 V |
 | phi, phib | input | gating clocks, 50 MHz, 0.8 V common mode, ±100 mV each, through 50 Ω |
 | vtarget | input | calibration target, vdd33 − 192 mV, through 1 kΩ |
-| reset | input | high holds both bins at vdd33; clears the trim to code 32 only while cal_start is high |
-| cal_start | input | must be high at the first reset after power-up, because code and cal_done have no defined state before a calibration; sampled once after reset release, high starts a calibration, low keeps the trim |
+| reset | input | high holds both bins at vdd33 and must last at least three cycles of the search clock; clears the trim to code 32 only while cal_start is high |
+| cal_start | input | must be high at the first reset after power-up, because code and cal_done have no defined state before a calibration; sampled once through a two-flop synchroniser after reset release, high starts a calibration, low keeps the trim, and later changes are ignored until the next reset |
 | read | input | high biases both followers and blocks new SPAD events |
 | out_early, out_late | output | follower outputs, about 1.0 to 2.4 V, each into 500 fF |
 | code[5:0] | output | trim code |
@@ -103,8 +103,9 @@ checks do not use.
 ## 5. Use
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its
-`vlnggen` script, Verilator, xschem, Magic, Python 3 with NumPy, and the
-sign-off command `signoff`, which runs every bench at every corner and judges each
+`vlnggen` script, Verilator, Icarus Verilog, xschem, Magic, KLayout, Yosys,
+OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, Python 3
+with NumPy, and the sign-off command `signoff`, which runs every bench at every corner and judges each
 figure against the locked limits. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on
 the pending list `signoff/pending`.
@@ -121,6 +122,7 @@ runs the whole channel and `make check` runs the tests:
 | `make convergence` | runs each testbench at typical as committed and with half its largest step and a third of its reltol, and tabulates the figures (outside CI) |
 | `make crossings` | runs each block's shortest testbenches at the crossings of the specified ranges, `doc/crossings/crossings.toml` (outside CI) |
 | `make records` | the review's one-off runs: trim with Cint scaled by 0.8 and 1.25, reset released either side of a clock crossing, a second 30-seed matching set and the full 64-code trim transient (outside CI) |
+| `make datasheet RUN="..."` | redraws the datasheet's curves and tables from the folders of the last `signoff run signoff/todrik.toml` (needs matplotlib) |
 
 `.ci/run` installs the Python packages of `requirements.txt`, calls
 `make check` and prints its own CPU time. Magic draws the layouts.
@@ -133,8 +135,10 @@ runs the whole channel and `make check` runs the tests:
 | `layout/` | Magic Tcl scripts of the latch, counter and follower, and the picture generator |
 | `spice/` | channel top (`channel.spice`), photon path and Vs path slices |
 | `rtl/` | trim search and its d_cosim wrapper |
-| `benches/` | ngspice testbenches, the bench SPAD model and clock sources, the seeded event schedules and their generator |
-| `todrik/` | measurement scripts run after the benches, the convergence and record runs and the bench time report |
-| `tests/` | tests of the measurement scripts, planted faults |
+| `tb/` | the search's self-checking testbench, its reference model, the Icarus reset test and their runner |
+| `flow/` | the search through the kit's stock OpenROAD flow: configuration, SDC, timing script and runner |
+| `benches/` | ngspice testbenches, the model's block runs, the bench SPAD model and clock sources, the seeded event schedules and their generator |
+| `todrik/` | the channel model, measurement scripts run after the benches, the convergence and record runs and the bench time report |
+| `tests/` | tests of the model and the measurement scripts, planted faults |
 | `signoff/` | sign-off configurations (channel, and one for each drawn block), locked limits, pending list |
-| `doc/` | design review, design notes, layout pictures, the corner-crossing and record configurations |
+| `doc/` | datasheet and its curve generator, design review, design notes, layout pictures, the corner-crossing and record configurations |
