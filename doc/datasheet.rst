@@ -149,7 +149,9 @@ logic.
 .. include:: datasheet/results.rst
 
 The rows that are not met stand on the pending list, `signoff/pending`,
-with three recorded attempts or the reason that keeps them open.
+each with three recorded attempts.  The latch's own row, the event to its
+select within 1.0 ns, is 1.17, 1.54 and 0.96 ns on the layout and is not
+met either (pending list).
 
 6. Calibration and read
 =======================
@@ -371,7 +373,11 @@ its schematic in netgen.
 11. Runs
 ========
 
-Every figure of sections 5 to 10 comes from RUNNAME.  The curves and the
+Every figure of sections 5 to 10 comes from ``.ci/run`` on a clean clone of
+revision ab9a3f3, beside the shared folder and with an empty home folder,
+on the 8-core development machine.  That run took 178 CPU-minutes and ended
+SIGNOFF OPEN for the channel and the latch and SIGNOFF PASS for the counter
+and the follower, with every failing row on the pending list.  The curves and the
 tables of sections 5 and 7 are drawn from that run's folders by
 ``make datasheet`` (``doc/datasheet/plot_datasheet.py``), which prints the
 run's name under each plot.  The figures of section 9 are those of the

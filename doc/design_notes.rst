@@ -309,9 +309,10 @@ resistance in unity gain is about one over the input pair's gm.  With a
 0.64 % under the isolated one at typical (rate testbench, then at reltol
 1e-3, which is not converged).  The tail is now 30 times the bias branch
 (8.6 uA at typical): the burst moves Vs by 0.11 mV (vs_buffer testbench),
-and in the sign-off run of the design review (section 8) the burst error
-is -0.18, -0.12 and -0.27 % and the Poisson error -0.03, -0.15 and +0.01 % at typical, slow_cold and
-fast_hot.  The phase margin is 75, 77 and 73 degrees.
+and in the sign-off run of the design review (section 8), with the rate
+testbench at reltol 1e-4, the burst error is -0.004, -0.052 and -0.084 %
+and the Poisson error -0.027, -0.160 and -0.011 % at typical, slow_cold
+and fast_hot.  The phase margin is 75, 77 and 73 degrees.
 
 4.9 Vs sweep solved too loosely
 -------------------------------

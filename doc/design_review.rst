@@ -81,16 +81,19 @@ is that of the failing case as found: serious means a binding row fails.
      - The receiver runs from reset until the search stops; two-flop reset
        synchroniser; cal_start synchronised and sampled once.
      - Channel testbench: calibration done in 5.12, 5.12, 5.12 us.  Reset released
-       0.2 ns either side of a PHI crossing: not made yet (pending list).  The logic
-       testbench cases and the flow's recovery and removal checks belong
-       to parts not built yet (pending list).
+       0.2 ns either side of a PHI crossing: code 33 and 5.991 mV both
+       times (section 7).  Logic testbench: cal_start toggled during and
+       after a search, reset during calibration and reset and cal_start
+       at seeded random phases, no mismatch with the reference model.
+       Flow: reset timed as an input, recovery slack 3.614 ns (slow) and
+       removal slack 1.022 ns (fast) with the 5 % derate.
    * - R7
      - The matching budget of 1 % systematic and 1.3 % random leaves no
        room for the spread of a 30-sample estimate.
      - serious
      - M1 of 7 um2 of gate; 0.8 % systematic and 1.0 % random.
      - matching.step_diff_pct over 30 samples: \|mean\| + 3 sigma 3.96 % (mean -0.53 %, sigma 1.14 %), met.  Second
-       30-seed set: 16 of 30 samples, \|mean\| + 3 sigma 3.81 % (section 7).
+       30-seed set: \|mean\| + 3 sigma 3.56 % (mean -0.16 %, sigma 1.13 %, section 7).
 
 
 2. Cases from a second reading of the plan
@@ -176,14 +179,14 @@ Each is listed below with its fix and the test or run that covers it now.
      - serious
      - Every transient testbench runs at trtol = 1 with an explicit largest
        step; reltol is 3e-4 where a bin step is measured and 1e-4 in the
-       counter testbench (a step is 0.2 % of the bin's 3.3 V); KLU on the
-       larger circuits.
+       counter and rate testbenches (a step is 0.2 % of the bin's 3.3 V);
+       KLU on the larger circuits.
      - ``make convergence``: each testbench against a copy with half the
        largest step and a third of its reltol (section 5).  At reltol =
        1e-3 the rate testbench's isolated step moved by 1.6 % against
-       3e-4, which set the channel's reltol.  The rate, channel and
-       boundary testbenches are not converged at the tolerance of their
-       rows (section 5, pending list).
+       3e-4, which set the channel's reltol.  The channel's calibrated
+       code is not converged, because a trial may fall within a code of
+       the target (section 5, pending list).
    * - R9
      - The step grows by 1.4 % per 100 ps of select width at the latch's
        own width, so a width difference between bins, samples or kinds of
@@ -204,9 +207,9 @@ Each is listed below with its fix and the test or run that covers it now.
      - Vs buffer tail doubled to 30 times its bias branch (8.6 uA at
        typical), which moves Vs by 0.11 mV in a burst (vs_buffer
        testbench).
-     - rate testbench (photon path, Vs path, code 32): burst error
-       -0.18, -0.12, -0.27 % and Poisson error -0.03, -0.15, 0.01 % at typical, slow_cold and
-       fast_hot, limit 0.5 %.
+     - rate testbench (photon path, Vs path, code 32, reltol 1e-4): burst
+       error -0.004, -0.052, -0.084 % and Poisson error -0.027, -0.160,
+       -0.011 % at typical, slow_cold and fast_hot, limit 0.5 %.
    * - R11
      - The 64 counts came every 40 ns at one phase, so no interval
        dependence could show.
@@ -223,7 +226,9 @@ Each is listed below with its fix and the test or run that covers it now.
        testbench at typical, 4 + 4 matching events, a compressed trial for
        the comparator's offset samples); ``.ci/run`` prints the time of
        every testbench and its own CPU time.
-     - Section 8: 143 CPU-minutes for the whole of ``.ci/run``.
+     - Section 8: 178 CPU-minutes for the whole of ``.ci/run``, with the
+       model, the logic testbench, the flow and the rate testbench at
+       reltol 1e-4.
    * - R13
      - The comparator's reference replica (250 fF) and the comparator
        testbench's stand-in bin no longer matched Cint.
@@ -253,8 +258,11 @@ Each is listed below with its fix and the test or run that covers it now.
      - A first reset with cal_start low leaves the code undefined.
      - serious
      - The rule that cal_start is high at the first reset is stated in
-       the README's pin table.
-     - The logic and Icarus reset tests are not built yet (pending list).
+       the README's pin table and the datasheet.
+     - Icarus reset test: a first reset with cal_start high, then a frame
+       reset with cal_start low: no output unknown from the third cycle of
+       the first reset, code kept.  Logic testbench, second-frame case: no
+       mismatch.
    * - R18
      - A 5 % window for the code-32 step fails with a wiring-dominated Cp.
      - serious
@@ -584,6 +592,76 @@ The figures, both values and the verdict are listed below.
      - 0
      - converged
      - f060da9
+   * - boundary.offset_ps, sigma of 30 samples
+     - 13.1649
+     - 13.2433
+     - +0.078
+     - 1.67
+     - converged
+     - 643e113
+   * - boundary.offset_ps, mean of 30 samples (stretch)
+     - -590.886
+     - -594.791
+     - -3.91
+     - 
+     - reported
+     - 643e113
+   * - rate.isolated_step_mv at reltol 1e-4
+     - 6.00063
+     - 6.00774
+     - +0.00711
+     - 0.018
+     - converged
+     - ab9a3f3
+   * - rate.burst_error_pct at reltol 1e-4
+     - -0.00427605
+     - -0.0295059
+     - -0.0252
+     - 0.05
+     - converged
+     - ab9a3f3
+   * - rate.poisson_error_pct at reltol 1e-4
+     - -0.0268339
+     - -0.0414141
+     - -0.0146
+     - 0.05
+     - converged
+     - ab9a3f3
+   * - model.step_error_pct
+     - 0.0225
+     - 0.0478
+     - +0.0253
+     - 0.2
+     - converged
+     - ab9a3f3
+   * - model.late_mismatch_pct
+     - 0.0395636
+     - 0.0191133
+     - -0.0205
+     - 0.08
+     - converged
+     - ab9a3f3
+   * - model.inl_lsb (stretch)
+     - 0.0398022
+     - 0.039633
+     - -0.000169
+     - 
+     - reported
+     - ab9a3f3
+   * - model.code_model
+     - 32
+     - 32
+     - +0
+     - 
+     - reported
+     - ab9a3f3
+   * - model.burst_error_pct
+     - -0.183109
+     - 0.00998866
+     - +0.193
+     - 
+     - reported
+     - ab9a3f3
    * - energy.event_pj
      - 1.14118
      - 1.1643
@@ -613,18 +691,24 @@ The figures, both values and the verdict are listed below.
      - converged
      - 625573f
 
-Three testbenches are not converged.  The rate testbench's steps moved by
-0.39 % between reltol 3e-4 and 1e-4, and its burst and Poisson errors by
-0.08 and 0.07 % against 0.05 %; at 1e-4 the largest step no longer mattered
-(burst error -0.108 against -0.091 %).  The channel's calibration settled
-one code lower in the refined run (34 against 35), which moves the step by
-one code's 1.1 %; the step before trim moved by 0.29 %.  A search decides
-each bit on a fall that may lie within 0.3 % of 192 mV, so its result can
-flip under any perturbation of that size.  Both stay open in the pending
-list, because reltol 1e-4 on every photon-path testbench does not fit the
-CPU budget of section 8.  The boundary testbench's offset moved by 3.9 ps
-with half the largest step, with eight bisection steps and with ten, so the
-shift is the time step's (design notes 6.8).
+The rate testbench's steps moved by 0.39 % between reltol 3e-4 and 1e-4,
+and its burst and Poisson errors by 0.08 and 0.07 % against 0.05 %, so it
+now runs at reltol 1e-4, where its figures are converged (rows marked
+"at reltol 1e-4", run on the working tree of ab9a3f3 before its commit).
+The boundary testbench's offset moved by 3.9 ps with half the largest step
+(design notes 6.8), but it moves every sample alike: over all 30 samples
+the row's sigma moved by 0.08 ps against 1.67 ps, so the row is converged
+and only its reported mean is not.  The model bench refines its own decks
+(``--refine``); its judged figures are converged, and its 50 MHz burst
+error, which is printed but not judged, is not (design notes 7.3).
+
+One testbench is not converged.  The channel's calibration settled one
+code lower in the refined run (34 against 35), which moves the step by one
+code's 1.1 %; the step before trim moved by 0.29 %.  A search decides each
+bit on a fall that may lie within 0.3 % of 192 mV, so its result can flip
+under any perturbation of that size, and the calibrated step of a 6-bit
+search cannot be converged closer than a code.  It stays open in the
+pending list.
 
 
 6. Corner crossings
@@ -662,10 +746,12 @@ CI.  Their results are listed below.
      - Result
    * - Trim with Cint scaled by 0.8 and 1.25 (``make records``, every block as its schematic, three corners)
      - All trim rows met at the three corners with Cint x 0.8 (span down 31.0 to 34.9 %, up 31.2 to 33.6 %, resolution 1.12 to 1.18 %; 6.36 to 6.57 mV at code 32) and with Cint x 1.25 (spans as before, resolution 0.74 to 0.78 %).  With Cint x 1.25 the largest step, at code 63, is 5.61 to 5.70 mV, under 5.76 mV, so the search could not reach 6.0 mV; these runs use the counter's schematic, whose Cp is smaller than the drawn one's, so they overstate that case and understate the 0.8 case.
-   * - Reset released 0.2 ns before and after a PHI crossing (channel at typical)
-     - not made: both runs were stopped to keep the sign-off run within its time limits (pending list)
-   * - Matching over a second set of 30 seeds
-     - 16 of the 30 samples ran before the run was stopped: mean 0.10 %, sigma 1.24 %, \|mean\| + 3 sigma 3.81 %, no extra event (seed 2)
+   * - Reset released 0.2 ns before and after a PHI crossing (channel at typical, ``make records``, revision 643e113)
+     - both calibrated to code 33 in 5.102 us and counted 5.991 mV with a DNL of 0.0062 LSB, no bin error, late bin within 0.001 mV of vdd33 at cal_done, met
+   * - Matching over a second set of 30 seeds (``make records``, seed 2, revision 643e113)
+     - mean -0.16 %, sigma 1.13 %, \|mean\| + 3 sigma 3.56 %, no extra event, met
+   * - Model bench at a case of its own (typical, ``benches/model.py --code 12 --seed 7 --events 6``, revision ab9a3f3)
+     - model 4.618 mV against 4.640 mV from the transistors at code 12, -0.46 %, within the 2 % of its row
    * - Every one of the 64 codes in one transient (typical, revision b9659f3)
      - span down 35.1 %, span up 35.4 %, resolution 1.14 %, monotonic, 5.84 mV at code 32, met
 
@@ -673,20 +759,24 @@ CI.  Their results are listed below.
 8. Runs
 =======
 
-Every figure of sections 1 to 4 comes from ``.ci/run`` on a clean clone of
-revision 1f9132b, beside the shared folder and with an empty home folder,
-on the 8-core development machine.  It ended SIGNOFF OPEN for the channel
-and the latch and SIGNOFF PASS for the counter and the follower; every
-failing row is on the pending list.  An earlier run on revision d73331c
-gave the same figures but for the trim resolution at fast_hot (1.26 %),
-whose Vs sweep had not converged (design notes 4.9).
+Every figure of sections 1 to 4 and 9 comes from ``.ci/run`` on a clean
+clone of revision ab9a3f3, beside the shared folder and with an empty home
+folder, on the 8-core development machine, unless another run is named.
+It ended SIGNOFF OPEN for the channel and the latch and SIGNOFF PASS for
+the counter and the follower; every failing row is on the pending list,
+and the three planted faults of the channel configuration and the one of
+the latch's were caught.  That run read the records of the rows that are
+out of reach as text where the sign-off wants files, and reported them as
+errors under the pending rows.  The records are files in
+``doc/records/attempts/`` since the next revision, whose run is named at
+the end of this section.
 
-The whole ``.ci/run`` took 24.9 minutes and 143 CPU-minutes (142.0 user,
-1.2 system, from the shell's own count), within the 200 CPU-minutes that a
-2-core CI machine allows.  The time of each testbench is listed below, from
-the start of each run to its log's last line: each run is one ngspice
-thread, so the figure is close to its CPU time where the run did not wait
-for a core.
+The whole ``.ci/run`` took about 33 minutes and 178 CPU-minutes (176.4
+user, 1.9 system, from the shell's own count), within the 200 CPU-minutes
+that a 2-core CI machine allows.  The time of each testbench is listed
+below, from the start of each run to its log's last line: each run is one
+ngspice thread, so the figure is close to its CPU time where the run did
+not wait for a core.
 
 .. list-table::
    :header-rows: 1
@@ -698,89 +788,178 @@ for a core.
      - Minutes a run
    * - counter/counter
      - 3
-     - 0.5
-     - 0.17
+     - 0.6
+     - 0.19
    * - follower/follower
      - 3
      - 0.0
-     - 0.00
+     - 0.01
    * - latch/latch
      - 3
-     - 0.3
-     - 0.10
+     - 0.2
+     - 0.08
    * - todrik/bias
      - 3
      - 0.0
-     - 0.00
+     - 0.01
    * - todrik/boundary
      - 30
-     - 8.5
-     - 0.28
+     - 10.2
+     - 0.34
    * - todrik/channel
      - 3
-     - 63.8
-     - 21.27
+     - 68.1
+     - 22.70
    * - todrik/comparator
      - 3
-     - 1.2
-     - 0.40
+     - 1.5
+     - 0.49
    * - todrik/comparator_offset
      - 30
-     - 12.5
-     - 0.42
+     - 14.3
+     - 0.48
    * - todrik/counter
      - 3
-     - 0.5
-     - 0.17
+     - 0.7
+     - 0.22
    * - todrik/crossing
      - 3
-     - 8.9
-     - 2.97
+     - 6.7
+     - 2.23
    * - todrik/droop
      - 1
-     - 0.2
-     - 0.20
+     - 0.3
+     - 0.29
    * - todrik/energy
      - 1
-     - 0.8
-     - 0.80
+     - 1.2
+     - 1.23
+   * - todrik/flow
+     - 1
+     - 2.3
+     - 2.30
    * - todrik/follower
      - 3
      - 0.0
-     - 0.00
+     - 0.01
    * - todrik/frame
      - 1
-     - 15.5
-     - 15.50
+     - 16.4
+     - 16.41
    * - todrik/frontend
      - 33
-     - 6.9
-     - 0.21
+     - 8.6
+     - 0.26
    * - todrik/level_up
      - 3
      - 0.0
-     - 0.00
+     - 0.02
+   * - todrik/logic
+     - 1
+     - 0.0
+     - 0.02
    * - todrik/matching
      - 30
-     - 12.5
-     - 0.42
+     - 14.1
+     - 0.47
+   * - todrik/model
+     - 3
+     - 4.8
+     - 1.62
    * - todrik/rate
      - 3
-     - 7.2
-     - 2.40
+     - 11.2
+     - 3.75
    * - todrik/receiver
      - 3
      - 0.0
-     - 0.00
+     - 0.01
    * - todrik/trim
      - 3
-     - 10.9
-     - 3.63
+     - 10.3
+     - 3.44
    * - todrik/vs_buffer
      - 3
-     - 1.4
-     - 0.47
+     - 1.9
+     - 0.64
    * - all testbenches
-     -
-     - 151.9
-     -
+     - 
+     - 173.6
+     - 
+
+FINALRUN
+
+
+9. Model, search logic and flow
+===============================
+
+The model, the search's testbench and reset test, and its flow were
+reviewed from their runs in the sign-off run of section 8.  The findings
+are listed below with their fixes and the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R21
+     - The model's counter parameters, read with Vs from a stiff bench
+       source, gave 5.32 mV at the Vs of code 32 where the channel path
+       gives 5.99 mV, because the Vs node moves with the discharge edge.
+     - serious
+     - The model's block runs use the channel's own Vs path, so Cp/Cint
+       and the gate coupling are the effective values of that path
+       (design notes 7.1).
+     - model.step_error_pct 0.022, 0.030, -0.066 % at typical, slow_cold
+       and fast_hot, within 2 %; -0.46 % at code 12 (section 7).
+   * - R22
+     - A step read from two bin levels near 3.3 V was quantised to 10 uV by
+       ngspice's measure, and the late-over-early ratio read exactly 1.
+     - moderate
+     - Bins read against vdd33, figures printed at ten digits.
+     - model.late_mismatch_pct 0.040, 0.069, 0.029 %, converged (section 5).
+   * - R23
+     - The inject gate drives only a port, so OpenSTA made no clock-gating
+       check on it, and a glitch on inject would not have been seen.
+     - moderate
+     - The gating check is set as data checks on the gate's enable (design
+       notes 7.5); the SDC stops the flow if inject is not one AND gate of
+       the clock and the burst flop.
+     - Flow at the slow and fast libraries: gate setup slack 7.361 ns and
+       hold slack 0.433 ns.
+   * - R24
+     - The hazard that Cp is underestimated in the schematic was to be
+       caught by the model's agreement after extraction.
+     - serious
+     - The model's block runs and its transistor run both use the
+       extracted latch, counters and followers, so the agreement is judged
+       on the extracted core.
+     - model.step_error_pct as in R21; channel.step_mv 5.991, 5.938,
+       6.050 mV on the extracted core.
+
+Four planted faults come with their parts, one a part.  Each is a patch
+that the sign-off applies to a copy of the project, and each is caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - ``receiver_inputs_swapped``
+     - the receiver's input pair wired to PHI and PHIB the wrong way round
+     - receiver_delay (receiver testbench)
+   * - ``latch_x1_via_on_source``
+     - a via of the latch's input pair placed on the source strip
+     - LVS of the latch
+   * - ``late_bin_wire_estimate``
+     - the late bin's wire estimate entered as 20 fF in place of 2 fF
+     - model_late_mismatch (model bench)
+   * - ``cal_start_sampled_live``
+     - the search reads the cal_start pin in place of its synchronised copy
+     - logic_bench (logic testbench)

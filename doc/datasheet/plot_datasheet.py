@@ -279,11 +279,17 @@ def rows_of(config):
     return rows + data.get("spec", [])
 
 
+# testbenches that hold no drawn cell
+SCHEMATIC_ONLY = ("frontend", "receiver", "bias", "level_up")
+
+
 def source(bench, netlists):
     if bench == "model":
         return "model"
     if bench in ("logic", "flow"):
         return "RTL"
+    if bench in SCHEMATIC_ONLY:
+        return "schematic"
     return "extracted core" if "schematic" in netlists else "extracted"
 
 
@@ -322,6 +328,10 @@ def results_table(spec, run, config="signoff/todrik.toml"):
         if sampled:
             cells[0] = ", ".join(f"{float(record['value']):.4g}" for record in sampled) + \
                 " (" + sampled[0]["where"].split(", ", 1)[1] + ")"
+        each = [float(record["value"]) for record in records
+                if record["where"].startswith("typical sample")]
+        if each:
+            cells[0] = f"{min(each):.4g} to {max(each):.4g} ({len(each)} samples)"
         netlists = {record["netlist"] for record in records}
         unit = row.get("unit", "")
         lines.append(f"   * - {row.get('about', row['name'])} (``{row['figure']}``)")

@@ -49,34 +49,37 @@ The channel's pins are listed below. Digital levels are 1.8 V CMOS.
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/todrik.toml`, the check
-that CI makes, run by `.ci/run` on a clean clone of revision 1f9132b, with
-the latch, both counters and both followers simulated from their extracted
-layouts and every other block as its schematic. The run ended SIGNOFF OPEN:
-every failing row is on `signoff/pending` with its reason and attempts.
+The datasheet, `doc/datasheet.rst`, gives every row of the specification
+at the three corners with its source and status, the model with its
+parameters, the timing of calibration and read, the search logic's checks
+and the curves.  The main rows are summarised below.  They come from
+`signoff run signoff/todrik.toml`, the check that CI makes, run by
+`.ci/run` on a clean clone of revision ab9a3f3, with the latch, both
+counters and both followers simulated from their extracted layouts and
+every other block as its schematic.  The run ended SIGNOFF OPEN: every
+failing row is on `signoff/pending` with its three recorded attempts.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | bin errors, whole channel (`channel.bin_errors`) | 0 | 0 | 0 | 0 | met |
 | calibrated step (`channel.step_mv`) | 5.76 to 6.24 mV | 5.991 | 5.938 | 6.050 | met |
-| step at code 32 before trim (`channel.step_pretrim_mv`) | reported | 5.91 | 5.73 | 6.26 | stretch |
 | DNL over 64 counts (`channel.dnl_lsb`) | ±0.5 LSB | 0.0066 | 0.0056 | 0.0044 | met |
-| idle current (`channel.idle_ua`) | 20 µA at typical | 14.4 | 10.9 | 20.0 | met |
-| calibration time (`channel.cal_time_us`) | 6 µs | 5.12 | 5.12 | 5.12 | stretch, met |
-| split events at the crossing (`crossing.split_events`) | 0 | 0 | 0 | 0 | met |
-| trim span down (`trim.span_down_pct`) | ≥ 30 % | 35.2 | 36.3 | 32.9 | met |
-| trim span up (`trim.span_up_pct`) | ≥ 30 % | 35.1 | 35.5 | 33.3 | met |
+| idle current (`channel.idle_ua`) | 20 µA at typical | 14.4 | | | met |
 | trim resolution (`trim.lsb_pct`) | ≤ 1.2 % | 1.15 | 1.14 | 1.19 | met |
-| bin boundary, 30 samples (`boundary.offset_ps`) | σ ≤ 16.7 ps | σ 13.2, mean -591 | | | met |
+| bin boundary, 30 samples (`boundary.offset_ps`) | σ ≤ 16.7 ps | σ 13.2 | | | met |
 | bin matching, 30 samples (`matching.step_diff_pct`) | \|mean\| + 3σ ≤ 5 % | 3.96 | | | met |
-| hold droop over 20 µs (`droop.droop_lsb`) | 0.5 LSB at fast_hot |  |  | 0.031 | met |
-| energy per event (`energy.event_pj`) | 1.0 pJ at typical | 1.055 |  |  | pending |
+| hold droop over 20 µs (`droop.droop_lsb`) | 0.5 LSB at fast_hot | | | 0.031 | met |
+| energy per event (`energy.event_pj`) | 1.0 pJ at typical | 1.055 | | | not met, pending |
 | Vs buffer phase margin (`vs_buffer.phase_margin_deg`) | ≥ 60° | 74.9 | 77.1 | 73.0 | met |
+| model against transistors (`model.step_error_pct`) | ±2 % | 0.023 | 0.030 | -0.066 | met |
+| INL over 128 counts, model (`model.inl_lsb`) | ±1 LSB | 0.040 | 0.041 | 0.039 | stretch, met |
+| search against its reference (`logic.mismatches`, `logic.searches`) | 0, ≥ 64 | 0, 64 | | | met |
+| unknown outputs after reset, Icarus (`logic.unknown_outputs`) | 0 | 0 | | | met |
+| flow: violations, setup and hold slack, derate | 0, ≥ 0, ≥ 0 ns, ≥ 5 % | 0, 2.985, 0.185 ns, 5 % | | | met |
 
-The design review keeps the project's own rows, the drawn blocks, the
-convergence table, the corner-crossing and one-off runs, and the time of
-every testbench. The model, logic and flow rows are not built yet and stand
-in `signoff/pending`.
+The design review keeps the findings and the runs that cover them, the
+drawn blocks, the convergence table, the corner-crossing and one-off runs,
+and the time of every testbench.
 
 ## 4. Waveforms
 
