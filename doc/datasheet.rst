@@ -113,25 +113,33 @@ at typical with 30 fixed seeds where a row asks for it.
    :header-rows: 1
 
    * - Corner
-     - Process
+     - Transistors
+     - Resistors and capacitors
      - vdd18
      - vdd33
      - Temperature
    * - typical
      - tt
+     - typical
      - 1.80 V
      - 3.30 V
-     - 27 °C
+     - 25 °C
    * - slow_cold
      - ss
+     - high
      - 1.71 V
      - 3.135 V
      - 0 °C
    * - fast_hot
      - ff
+     - low
      - 1.89 V
      - 3.465 V
      - 70 °C
+
+The product is specified from 0 to 70 °C with each supply within ±5 %.
+The crossings of these ranges (fast transistors with low supplies and
+the reverse) were run once outside CI, as the design review keeps.
 
 5. Results
 ==========
@@ -142,7 +150,8 @@ from `signoff run signoff/todrik.toml` in the run named in section 11.
 The source column says what was simulated: *extracted core* means the
 channel or slice with the latch, both counters and both followers from
 their extracted layouts and the other blocks as schematics, *extracted*
-means drawn cells alone, *model* means the Python model with its
+means drawn cells alone, *schematic* means blocks that have no drawn cell,
+*model* means the Python model with its
 parameters from block runs at the same corner, and *RTL* means the search
 logic.
 
@@ -178,9 +187,10 @@ trial takes 40 cycles, as below.
    * - 39
      - strobe: a bin below vtarget clears the bit under trial
 
-After the sixth trial both bins are reset, the comparator is switched off,
-spad_block falls and cal_done rises.  Calibration takes 5.12 µs from reset
-release at every corner.  The search clock then stops, so the channel has
+After the sixth trial both bins are held in reset while the comparator is
+switched off, and then both bins are released, spad_block falls and
+cal_done rises.  Calibration takes 5.12 µs from reset release at every
+corner.  The search clock then stops, so the channel has
 no digital activity while counting.
 
 For a read, read is raised at the end of the count window.  It blocks new
@@ -247,6 +257,10 @@ parameters at the three corners are below.
 
 .. include:: datasheet/model_parameters.rst
 
+The model's hold leakage is that of the counter and the follower alone.
+The droop testbench also carries the comparator's input on the early bin
+and gives 0.031 LSB over 20 µs at fast_hot, three times the model's.
+
 The transistor run fires the SPAD 10 times at seeded random phases in the
 early half, 25 ns plus an exponential wait of 15 ns mean apart, at the
 model's code.  The model predicts the mean step of the same event train.
@@ -271,11 +285,16 @@ code, and its INL against the end-point line are shown below.
 
 The late-to-early ratio error against the early count is printed by the
 model bench at each corner, for late counts half of the early ones.  It is
-shown below at typical: the systematic part comes from compression, the
+shown below: the systematic part comes from compression, the
 late-over-early ratio and the hold droop, the rms part from the .noise
 estimates of one read of each bin against its reset level.
 
 .. include:: datasheet/ratio_errors.rst
+
+The same errors are plotted below against the early count, with the rms
+part as a band.
+
+.. image:: datasheet/ratio_vs_count.png
 
 8. Timing curves
 ================
@@ -374,8 +393,8 @@ its schematic in netgen.
 ========
 
 Every figure of sections 5 to 10 comes from ``.ci/run`` on a clean clone of
-revision ab9a3f3, beside the shared folder and with an empty home folder,
-on the 8-core development machine.  That run took 178 CPU-minutes and ended
+revision 5d2c8f6, beside the shared folder and with an empty home folder,
+on the 8-core development machine.  That run took 153 CPU-minutes and ended
 SIGNOFF OPEN for the channel and the latch and SIGNOFF PASS for the counter
 and the follower, with every failing row on the pending list.  The curves and the
 tables of sections 5 and 7 are drawn from that run's folders by

@@ -226,7 +226,7 @@ Each is listed below with its fix and the test or run that covers it now.
        testbench at typical, 4 + 4 matching events, a compressed trial for
        the comparator's offset samples); ``.ci/run`` prints the time of
        every testbench and its own CPU time.
-     - Section 8: 178 CPU-minutes for the whole of ``.ci/run``, with the
+     - Section 8: 153 CPU-minutes for the whole of ``.ci/run``, with the
        model, the logic testbench, the flow and the rate testbench at
        reltol 1e-4.
    * - R13
@@ -760,23 +760,22 @@ CI.  Their results are listed below.
 =======
 
 Every figure of sections 1 to 4 and 9 comes from ``.ci/run`` on a clean
-clone of revision ab9a3f3, beside the shared folder and with an empty home
+clone of revision 5d2c8f6, beside the shared folder and with an empty home
 folder, on the 8-core development machine, unless another run is named.
 It ended SIGNOFF OPEN for the channel and the latch and SIGNOFF PASS for
-the counter and the follower; every failing row is on the pending list,
-and the three planted faults of the channel configuration and the one of
-the latch's were caught.  That run read the records of the rows that are
-out of reach as text where the sign-off wants files, and reported them as
-errors under the pending rows.  The records are files in
-``doc/records/attempts/`` since the next revision, whose run is named at
-the end of this section.
+the counter and the follower.  Every failing row is on the pending list,
+the rows out of reach name their three records, and the four planted
+faults were caught.  A run of revision ab9a3f3 the same way gave the same
+figures, but it read those records as text where the sign-off wants files
+and reported them as errors under the pending rows.
 
-The whole ``.ci/run`` took about 33 minutes and 178 CPU-minutes (176.4
-user, 1.9 system, from the shell's own count), within the 200 CPU-minutes
-that a 2-core CI machine allows.  The time of each testbench is listed
-below, from the start of each run to its log's last line: each run is one
-ngspice thread, so the figure is close to its CPU time where the run did
-not wait for a core.
+The whole ``.ci/run`` took about 31 minutes and 153 CPU-minutes (151.4
+user, 1.7 system, from the shell's own count), within the 200 CPU-minutes
+that a 2-core CI machine allows.  The ab9a3f3 run took 178 CPU-minutes for
+the same testbenches.  The time of
+each testbench in the 5d2c8f6 run is listed below, from the start of each
+run to its log's last line: each run is one ngspice thread, so the figure
+is close to its CPU time where the run did not wait for a core.
 
 .. list-table::
    :header-rows: 1
@@ -789,105 +788,103 @@ not wait for a core.
    * - counter/counter
      - 3
      - 0.6
-     - 0.19
+     - 0.21
    * - follower/follower
      - 3
      - 0.0
      - 0.01
    * - latch/latch
      - 3
-     - 0.2
-     - 0.08
+     - 0.3
+     - 0.10
    * - todrik/bias
      - 3
      - 0.0
      - 0.01
    * - todrik/boundary
      - 30
-     - 10.2
-     - 0.34
+     - 8.5
+     - 0.28
    * - todrik/channel
      - 3
-     - 68.1
-     - 22.70
+     - 56.5
+     - 18.84
    * - todrik/comparator
      - 3
-     - 1.5
-     - 0.49
+     - 1.3
+     - 0.42
    * - todrik/comparator_offset
      - 30
-     - 14.3
-     - 0.48
+     - 14.7
+     - 0.49
    * - todrik/counter
      - 3
-     - 0.7
-     - 0.22
+     - 0.5
+     - 0.15
    * - todrik/crossing
      - 3
-     - 6.7
-     - 2.23
+     - 6.1
+     - 2.05
    * - todrik/droop
      - 1
-     - 0.3
-     - 0.29
+     - 0.2
+     - 0.20
    * - todrik/energy
      - 1
-     - 1.2
-     - 1.23
+     - 1.0
+     - 1.01
    * - todrik/flow
      - 1
-     - 2.3
-     - 2.30
+     - 1.9
+     - 1.93
    * - todrik/follower
      - 3
      - 0.0
      - 0.01
    * - todrik/frame
      - 1
-     - 16.4
-     - 16.41
+     - 15.2
+     - 15.25
    * - todrik/frontend
      - 33
-     - 8.6
-     - 0.26
+     - 6.4
+     - 0.19
    * - todrik/level_up
      - 3
-     - 0.0
+     - 0.1
      - 0.02
    * - todrik/logic
      - 1
      - 0.0
-     - 0.02
+     - 0.01
    * - todrik/matching
      - 30
-     - 14.1
-     - 0.47
+     - 11.7
+     - 0.39
    * - todrik/model
      - 3
-     - 4.8
-     - 1.62
+     - 4.1
+     - 1.36
    * - todrik/rate
      - 3
-     - 11.2
-     - 3.75
+     - 8.8
+     - 2.94
    * - todrik/receiver
      - 3
-     - 0.0
-     - 0.01
+     - 0.1
+     - 0.02
    * - todrik/trim
      - 3
-     - 10.3
-     - 3.44
+     - 8.3
+     - 2.78
    * - todrik/vs_buffer
      - 3
-     - 1.9
-     - 0.64
+     - 1.2
+     - 0.41
    * - all testbenches
      - 
-     - 173.6
+     - 147.6
      - 
-
-FINALRUN
 
 
 9. Model, search logic and flow

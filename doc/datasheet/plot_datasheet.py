@@ -24,6 +24,7 @@ import tomllib
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import matplotlib.ticker
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
@@ -129,6 +130,30 @@ def bin_against_count(spec, run):
     footer(figure, run)
     figure.tight_layout()
     save(figure, "bin_vs_count.png")
+
+
+def ratio_against_count(spec, run):
+    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    counts = [2, 4, 6, 8, 12, 16, 24, 32, 48, 64, 96, 128]
+    for corner in CORNERS:
+        modelled = channel(spec, corner)
+        rows = modelled.ratio_errors(modelled.calibrate(), counts)
+        errors = np.array([error for _, error, _ in rows])
+        spread = np.array([rms for _, _, rms in rows])
+        axes.plot(counts, errors, color=COLOURS[corner], label=f"{corner}, systematic")
+        axes.fill_between(counts, errors - spread, errors + spread, color=COLOURS[corner],
+                          alpha=0.12)
+    axes.set_xscale("log", base=2)
+    axes.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.set_xlabel("early counts (late counts half of them)")
+    axes.set_ylabel("late-to-early ratio error (%)")
+    axes.set_title("Ratio error against photon count, model (bands: rms from .noise estimates)",
+                   fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    footer(figure, run)
+    figure.tight_layout()
+    save(figure, "ratio_vs_count.png")
 
 
 def boundary(spec, run):
@@ -354,6 +379,7 @@ def main(argv):
     try:
         step_against_code(spec, run)
         bin_against_count(spec, run)
+        ratio_against_count(spec, run)
         boundary(spec, run)
         step_against_rate(spec, run)
         parameter_table(spec, run)

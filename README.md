@@ -54,7 +54,7 @@ at the three corners with its source and status, the model with its
 parameters, the timing of calibration and read, the search logic's checks
 and the curves.  The main rows are summarised below.  They come from
 `signoff run signoff/todrik.toml`, the check that CI makes, run by
-`.ci/run` on a clean clone of revision ab9a3f3, with the latch, both
+`.ci/run` on a clean clone of revision 5d2c8f6, with the latch, both
 counters and both followers simulated from their extracted layouts and
 every other block as its schematic.  The run ended SIGNOFF OPEN: every
 failing row is on `signoff/pending` with its three recorded attempts.
@@ -129,6 +129,17 @@ runs the whole channel and `make check` runs the tests:
 
 `.ci/run` installs the Python packages of `requirements.txt`, calls
 `make check` and prints its own CPU time. Magic draws the layouts.
+
+The model can be checked against the transistors on other cases. After
+`signoff sim signoff/todrik.toml model --corner typical`, its run folder
+`build/signoff/todrik.sim.model/spec/model/typical` holds the corner's
+`header.spice`, `cells.spice` and the model's `model_parameters.json`.
+With `SIGNOFF_DIR`, `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` set to that
+folder and those two files, `python3 benches/model.py --code N --seed S
+--events K` repeats the block runs and makes the transistor run at code N
+with K seeded random SPAD firings. From Python,
+`todrik.model.Channel(todrik.model.Parameters.load(path))` gives the
+model's step at any code, event train or bin level.
 
 ## 6. Files
 
