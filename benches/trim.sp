@@ -100,8 +100,10 @@ echo "step_code63_mv = $&step63"
 * reltol = 1e-5, and with room to iterate: at the default limits the buffer
 * output wandered by up to 0.9 mV from code to code, or every point fell
 * back to a slow pseudo-transient operating point.  It runs last, so the
-* transients keep their own reltol.
-option reltol=1e-5 itl1=1000 itl2=1000
+* transients keep their own reltol.  KLU placed the string's tap up to
+* 0.44 mV off at some codes of this whole circuit, where the DAC alone
+* sweeps evenly, so the sweep is solved with the sparse solver.
+option reltol=1e-5 itl1=1000 itl2=1000 sparse
 dc vcode 0 63 1
 wrdata trim_vs.txt v(vs)
 

@@ -330,6 +330,19 @@ from the DC iteration limits (itl1 and itl2), not from the tolerance: with
 smooth sweep (3.63 to 3.81 mV a code at fast_hot) in 10 s.  The sweep now
 runs last in the trim testbench at reltol = 1e-5 with those limits.
 
+4.10 Trim sweep misplaced by the KLU solver
+-------------------------------------------
+
+The trim testbench's DC sweep stepped Vs by 3.41 to 4.12 mV a code at
+fast_hot, where the model bench's sweep of the DAC and buffer alone steps
+by 3.65 to 3.81 mV.  The string's tap itself was off by up to 0.44 mV at
+some codes in the whole circuit, and tighter vntol and abstol changed
+nothing.  With the sparse solver for the sweep alone the whole circuit
+sweeps as evenly as the DAC alone, and trim.lsb_pct at fast_hot fell from
+1.188 to 1.152 % (typical and slow_cold unchanged).  At the ff crossing
+with high passives it is now 1.111 %, against 1.23 % before (``signoff sim
+doc/crossings/crossings.toml trim --corner ff_high_passives``).
+
 5. Comparator, level shifter and receiver
 =========================================
 

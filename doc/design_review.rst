@@ -47,7 +47,7 @@ is that of the failing case as found: serious means a binding row fails.
      - Tap of a string across vdd18 shifted by a replica of M1; Cp keeps a
        MIM share that tracks Cint; Cint set from the extraction.
      - channel.step_pretrim_mv 5.91, 5.73, 6.26 mV (inside 4.6 to 7.4 mV).
-       trim.lsb_pct 1.15, 1.14, 1.19 %, span down 35.2, 36.3, 32.9 % and span up 35.1, 35.5, 33.3 %, met.
+       trim.lsb_pct 1.15, 1.14, 1.15 %, span down 35.2, 36.3, 32.9 % and span up 35.1, 35.5, 33.3 %, met.
        Cint scaled by 0.8 and 1.25 in section 7.
    * - R3
      - The reset pedestal of a long M0 biases the absolute calibration
@@ -720,12 +720,14 @@ specified ranges by ``make crossings`` (revision 6271dc2): fast transistors at
 transistors with high passives at the high supplies and 70 C; and slow
 transistors at the low supplies and 70 C.  The generated table is kept in
 ``doc/crossings/table.md``.  Every block kept working.  Three rows missed
-at a crossing, and each is on the pending list:
+at a crossing; the first is now met and the other two are on the pending
+list:
 
-* the trim resolution is 1.28 % at ff with high passives, against
-  1.2 %, because the high MIM corner with fast junctions raises Cp/Cint;
-  with the mended Vs sweep (design notes 4.9) it is 1.23 % (``signoff sim
-  doc/crossings/crossings.toml trim`` on revision 49a0437);
+* the trim resolution was 1.28 % at ff with high passives, against
+  1.2 %, and 1.23 % with the mended Vs sweep (design notes 4.9); with the
+  sweep on the sparse solver it is 1.111 % (design notes 4.10, ``signoff
+  sim doc/crossings/crossings.toml trim`` on the working tree of 0282d14
+  with that change), met;
 * the event is 3.26 ns wide at ss, 1.71 V and 70 C, against 2 to 3 ns;
 * the counter's width slope is 1.46 to 1.65 %, as at the corners.
 

@@ -65,7 +65,7 @@ failing row is on `signoff/pending` with its three recorded attempts.
 | calibrated step (`channel.step_mv`) | 5.76 to 6.24 mV | 5.991 | 5.938 | 6.050 | met |
 | DNL over 64 counts (`channel.dnl_lsb`) | ±0.5 LSB | 0.0066 | 0.0056 | 0.0044 | met |
 | idle current (`channel.idle_ua`) | 20 µA at typical | 14.4 | | | met |
-| trim resolution (`trim.lsb_pct`) | ≤ 1.2 % | 1.15 | 1.14 | 1.19 | met |
+| trim resolution (`trim.lsb_pct`) | ≤ 1.2 % | 1.15 | 1.14 | 1.15 | met |
 | bin boundary, 30 samples (`boundary.offset_ps`) | σ ≤ 16.7 ps | σ 13.2 | | | met |
 | bin matching, 30 samples (`matching.step_diff_pct`) | \|mean\| + 3σ ≤ 5 % | 3.96 | | | met |
 | hold droop over 20 µs (`droop.droop_lsb`) | 0.5 LSB at fast_hot | | | 0.031 | met |
