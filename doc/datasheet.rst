@@ -393,10 +393,10 @@ its schematic in netgen.
 ========
 
 Every figure of sections 5 to 10 comes from ``.ci/run`` on a clean clone of
-revision 5d2c8f6, beside the shared folder and with an empty home folder,
-on the 8-core development machine.  That run took 153 CPU-minutes and ended
-SIGNOFF OPEN for the channel and the latch and SIGNOFF PASS for the counter
-and the follower, with every failing row on the pending list.  The curves and the
+revision b8a61ae, beside the shared folder and with an empty home folder,
+on the 8-core development machine.  That run ended SIGNOFF OPEN for the
+channel and the latch and SIGNOFF PASS for the counter and the follower,
+with every failing row on the pending list.  The curves and the
 tables of sections 5 and 7 are drawn from that run's folders by
 ``make datasheet`` (``doc/datasheet/plot_datasheet.py``), which prints the
 run's name under each plot.  The figures of section 9 are those of the

@@ -226,9 +226,10 @@ Each is listed below with its fix and the test or run that covers it now.
        testbench at typical, 4 + 4 matching events, a compressed trial for
        the comparator's offset samples); ``.ci/run`` prints the time of
        every testbench and its own CPU time.
-     - Section 8: 153 CPU-minutes for the whole of ``.ci/run``, with the
-       model, the logic testbench, the flow and the rate testbench at
-       reltol 1e-4.
+     - Section 8: 153 to 201.5 CPU-minutes for the whole of ``.ci/run``
+       on this machine, with the model, the logic testbench, the flow and
+       the rate testbench at reltol 1e-4; over the budget on its slowest
+       pass (pending list).
    * - R13
      - The comparator's reference replica (250 fF) and the comparator
        testbench's stand-in bin no longer matched Cint.
@@ -726,8 +727,8 @@ list:
 * the trim resolution was 1.28 % at ff with high passives, against
   1.2 %, and 1.23 % with the mended Vs sweep (design notes 4.9); with the
   sweep on the sparse solver it is 1.111 % (design notes 4.10, ``signoff
-  sim doc/crossings/crossings.toml trim`` on the working tree of 0282d14
-  with that change), met;
+  sim doc/crossings/crossings.toml trim`` on the working tree of b8a61ae
+  before its commit), met;
 * the event is 3.26 ns wide at ss, 1.71 V and 70 C, against 2 to 3 ns;
 * the counter's width slope is 1.46 to 1.65 %, as at the corners.
 
@@ -762,22 +763,28 @@ CI.  Their results are listed below.
 =======
 
 Every figure of sections 1 to 4 and 9 comes from ``.ci/run`` on a clean
-clone of revision 5d2c8f6, beside the shared folder and with an empty home
+clone of revision b8a61ae, beside the shared folder and with an empty home
 folder, on the 8-core development machine, unless another run is named.
 It ended SIGNOFF OPEN for the channel and the latch and SIGNOFF PASS for
 the counter and the follower.  Every failing row is on the pending list,
 the rows out of reach name their three records, and the four planted
-faults were caught.  A run of revision ab9a3f3 the same way gave the same
-figures, but it read those records as text where the sign-off wants files
-and reported them as errors under the pending rows.
+faults were caught.  Runs of revisions ab9a3f3 and 5d2c8f6 the same way
+gave the same figures but for the trim resolution at fast_hot (1.188 %
+before design notes 4.10); the ab9a3f3 run read the records of the rows
+out of reach as text where the sign-off wants files, and reported them as
+errors under the pending rows.
 
-The whole ``.ci/run`` took about 31 minutes and 153 CPU-minutes (151.4
-user, 1.7 system, from the shell's own count), within the 200 CPU-minutes
-that a 2-core CI machine allows.  The ab9a3f3 run took 178 CPU-minutes for
-the same testbenches.  The time of
-each testbench in the 5d2c8f6 run is listed below, from the start of each
-run to its log's last line: each run is one ngspice thread, so the figure
-is close to its CPU time where the run did not wait for a core.
+The whole ``.ci/run`` took about 39 minutes and 201.5 CPU-minutes (199.5
+user, 2.0 system, from the shell's own count), 1.5 over the 200
+CPU-minutes that a 2-core CI machine allows.  The same testbenches took
+153 CPU-minutes in the 5d2c8f6 run and 178 in the ab9a3f3 run, with the
+trim testbench's slower KLU sweep in both: the machine's speed moved each
+run by up to a third (the channel took 18.8 and 27.4 minutes a corner with
+the same netlists), so the budget is kept only on the faster passes.  It
+stays an open item on the pending list.  The time of each testbench in the
+b8a61ae run is listed below, from the start of each run to its log's last
+line: each run is one ngspice thread, so the figure is close to its CPU
+time where the run did not wait for a core.
 
 .. list-table::
    :header-rows: 1
@@ -789,8 +796,8 @@ is close to its CPU time where the run did not wait for a core.
      - Minutes a run
    * - counter/counter
      - 3
-     - 0.6
-     - 0.21
+     - 0.7
+     - 0.23
    * - follower/follower
      - 3
      - 0.0
@@ -798,59 +805,59 @@ is close to its CPU time where the run did not wait for a core.
    * - latch/latch
      - 3
      - 0.3
-     - 0.10
+     - 0.11
    * - todrik/bias
      - 3
      - 0.0
      - 0.01
    * - todrik/boundary
      - 30
-     - 8.5
-     - 0.28
+     - 8.6
+     - 0.29
    * - todrik/channel
      - 3
-     - 56.5
-     - 18.84
+     - 82.1
+     - 27.35
    * - todrik/comparator
      - 3
-     - 1.3
-     - 0.42
+     - 1.7
+     - 0.56
    * - todrik/comparator_offset
      - 30
-     - 14.7
-     - 0.49
+     - 16.1
+     - 0.54
    * - todrik/counter
      - 3
-     - 0.5
-     - 0.15
+     - 0.7
+     - 0.22
    * - todrik/crossing
      - 3
-     - 6.1
-     - 2.05
+     - 5.7
+     - 1.88
    * - todrik/droop
      - 1
-     - 0.2
-     - 0.20
+     - 0.3
+     - 0.28
    * - todrik/energy
      - 1
-     - 1.0
-     - 1.01
+     - 1.3
+     - 1.31
    * - todrik/flow
      - 1
-     - 1.9
-     - 1.93
+     - 2.4
+     - 2.38
    * - todrik/follower
      - 3
      - 0.0
      - 0.01
    * - todrik/frame
      - 1
-     - 15.2
-     - 15.25
+     - 26.6
+     - 26.56
    * - todrik/frontend
      - 33
-     - 6.4
-     - 0.19
+     - 8.7
+     - 0.26
    * - todrik/level_up
      - 3
      - 0.1
@@ -861,31 +868,31 @@ is close to its CPU time where the run did not wait for a core.
      - 0.01
    * - todrik/matching
      - 30
-     - 11.7
-     - 0.39
+     - 15.5
+     - 0.52
    * - todrik/model
      - 3
-     - 4.1
-     - 1.36
+     - 5.3
+     - 1.77
    * - todrik/rate
      - 3
-     - 8.8
-     - 2.94
+     - 15.4
+     - 5.12
    * - todrik/receiver
      - 3
      - 0.1
      - 0.02
    * - todrik/trim
      - 3
-     - 8.3
-     - 2.78
+     - 2.4
+     - 0.79
    * - todrik/vs_buffer
      - 3
-     - 1.2
-     - 0.41
+     - 1.6
+     - 0.52
    * - all testbenches
      - 
-     - 147.6
+     - 195.3
      - 
 
 

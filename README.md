@@ -54,7 +54,7 @@ at the three corners with its source and status, the model with its
 parameters, the timing of calibration and read, the search logic's checks
 and the curves.  The main rows are summarised below.  They come from
 `signoff run signoff/todrik.toml`, the check that CI makes, run by
-`.ci/run` on a clean clone of revision 5d2c8f6, with the latch, both
+`.ci/run` on a clean clone of revision b8a61ae, with the latch, both
 counters and both followers simulated from their extracted layouts and
 every other block as its schematic.  The run ended SIGNOFF OPEN: every
 failing row is on `signoff/pending` with its three recorded attempts.
