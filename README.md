@@ -71,7 +71,7 @@ failing row is on `signoff/pending` with its three recorded attempts.
 | hold droop over 20 µs (`droop.droop_lsb`) | 0.5 LSB at fast_hot | | | 0.031 | met |
 | energy per event (`energy.event_pj`) | 1.0 pJ at typical | 1.055 | | | not met, pending |
 | Vs buffer phase margin (`vs_buffer.phase_margin_deg`) | ≥ 60° | 74.9 | 77.1 | 73.0 | met |
-| model against transistors (`model.step_error_pct`) | ±2 % | 0.023 | 0.030 | -0.066 | met |
+| model against transistors (`model.step_error_pct`) | ±2 % | 0.022 | 0.030 | -0.066 | met |
 | INL over 128 counts, model (`model.inl_lsb`) | ±1 LSB | 0.040 | 0.041 | 0.039 | stretch, met |
 | search against its reference (`logic.mismatches`, `logic.searches`) | 0, ≥ 64 | 0, 64 | | | met |
 | unknown outputs after reset, Icarus (`logic.unknown_outputs`) | 0 | 0 | | | met |
