@@ -778,10 +778,11 @@ The whole ``.ci/run`` took about 39 minutes and 201.5 CPU-minutes (199.5
 user, 2.0 system, from the shell's own count), 1.5 over the 200
 CPU-minutes that a 2-core CI machine allows.  The same testbenches took
 153 CPU-minutes in the 5d2c8f6 run and 178 in the ab9a3f3 run, with the
-trim testbench's slower KLU sweep in both: the machine's speed moved each
-run by up to a third (the channel took 18.8 and 27.4 minutes a corner with
-the same netlists), so the budget is kept only on the faster passes.  It
-stays an open item on the pending list.  The time of each testbench in the
+trim testbench's slower KLU sweep in both, and 165.7 in a run of 9400bc1,
+whose code is that of b8a61ae.  The machine's speed moved each run by up
+to a third (the channel took 18.8 and 27.4 minutes a corner with the same
+netlists), so the budget is kept only on the faster passes.  It stays an
+open item on the pending list.  The time of each testbench in the
 b8a61ae run is listed below, from the start of each run to its log's last
 line: each run is one ngspice thread, so the figure is close to its CPU
 time where the run did not wait for a core.
