@@ -160,6 +160,13 @@ run
 .end
 """
 
+# diode loads on the bias outputs that no block of a small deck takes
+BIAS_LOADS = """xload_dac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_cmp ib_comp ib_comp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_fol ib_fol_late ib_fol_late 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_rx ib_rx ib_rx 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"""
+
 # Bin in reset (M0 on) for its kTC noise, in hold for its leakage and
 # capacitance, and the follower reading a bin.  M2 is held off, because the
 # kit gives a fully-on 5 V nfet negative thermal noise.
@@ -178,11 +185,7 @@ xcount low low vs rst rstb vcap vdd33 0 counter
 xfollow vcap out low ib_fol_early vdd33 0 follower
 cwire  vcap 0 2f
 cout   out  0 500f
-xload_dac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_cmp ib_comp ib_comp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_fol ib_fol_late ib_fol_late 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_rx ib_rx ib_rx 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+@BIAS_LOADS@
 @HOLD@
 .control
 set num_threads=1
@@ -194,18 +197,15 @@ set numdgt=10
 
 RESET_NOISE = """noise v(vcap) vvs dec 20 1 1e11
 setplot noise2
-let reset_rms = onoise_total
-let reset_noise_v = reset_rms
+let reset_noise_v = onoise_total
 print reset_noise_v
 """
 
 HOLD = """op
-let leak = -i(vhold)
-let leakage_a = leak
+let leakage_a = -i(vhold)
 print leakage_a
 ac lin 1 1e6 1e6
-let cap = -imag(i(vhold)) / (2 * pi * 1e6)
-let bin_capacitance_f = cap
+let bin_capacitance_f = -imag(i(vhold)) / (2 * pi * 1e6)
 print bin_capacitance_f
 """
 
@@ -221,19 +221,14 @@ vin    vcap  0 dc {vdd33 - 0.4} ac 1
 xbias  high low low ib_dac ib_buf ib_comp ib_fol_early ib_fol_late ib_rx vdd18 0 bias
 xfollow vcap out high ib_fol_early vdd33 0 follower
 cout   out  0 500f
-xload_dac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_cmp ib_comp ib_comp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_fol ib_fol_late ib_fol_late 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_rx ib_rx ib_rx 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+@BIAS_LOADS@
 
 .control
 set num_threads=1
 set numdgt=10
 noise v(out) vin dec 20 1 1e11
 setplot noise2
-let follower_rms = onoise_total
-let follower_noise_v = follower_rms
+let follower_noise_v = onoise_total
 print follower_noise_v
 .endc
 .end
@@ -284,8 +279,8 @@ class Runner:
 
     def deck(self, template, title, **values):
         return fill(template, TITLE=title, HEADER=self.header, NETLIST=self.netlist,
-                    ROOT=self.root, RELTOL=self.reltol, DC_RELTOL=self.dc_reltol,
-                    TMAX=self.tmax, **values)
+                    ROOT=self.root, BIAS_LOADS=BIAS_LOADS, RELTOL=self.reltol,
+                    DC_RELTOL=self.dc_reltol, TMAX=self.tmax, **values)
 
     def run(self, name, text):
         deck = os.path.join(self.folder, "model_%s.sp" % name)

@@ -663,6 +663,27 @@ The figures, both values and the verdict are listed below.
      - 
      - reported
      - ab9a3f3
+   * - trim.lsb_pct, sweep on the sparse solver
+     - 1.14702
+     - 1.14225
+     - -0.00477
+     - 0.12
+     - converged
+     - b223729
+   * - trim.span_down_pct, sweep on the sparse solver
+     - 35.1754
+     - 35.2537
+     - +0.0783
+     - 3
+     - converged
+     - b223729
+   * - trim.span_up_pct, sweep on the sparse solver
+     - 35.1294
+     - 34.8621
+     - -0.267
+     - 3
+     - converged
+     - b223729
    * - energy.event_pj
      - 1.14118
      - 1.1643

@@ -1,7 +1,33 @@
 // ----------------------------------------------------------------------------
-// search_environment.sv          receiver and comparator models for the search
+// search_environment.sv     output names, receiver and comparator models
 // ----------------------------------------------------------------------------
 `timescale 1ps / 1ps
+
+// ---------------------------------------------------------------- output names
+package search_outputs;
+
+    // bit index of the 15-bit output vector, code[5] first
+    function automatic string output_name(input int index);
+        case (index)
+            14: return "code[5]";
+            13: return "code[4]";
+            12: return "code[3]";
+            11: return "code[2]";
+            10: return "code[1]";
+            9:  return "code[0]";
+            8:  return "cal_done";
+            7:  return "spad_block";
+            6:  return "rx_enable";
+            5:  return "comp_enable";
+            4:  return "rst_early";
+            3:  return "rst_late";
+            2:  return "autozero";
+            1:  return "strobe";
+            default: return "inject";
+        endcase
+    endfunction
+
+endpackage
 
 // ---------------------------------------------------------------- receiver
 // The delay is inertial, so a pulse shorter than it never reaches the clock.

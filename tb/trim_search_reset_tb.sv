@@ -5,6 +5,8 @@
 
 module trim_search_reset_tb;
 
+    import search_outputs::output_name;
+
     // ------------------------------------------------------------ settings
     localparam int PERIOD_PS  = 20000;
     localparam int SAMPLE_PS  = 5000;      // after each edge of phi
@@ -67,25 +69,6 @@ module trim_search_reset_tb;
     assign outputs = {code, cal_done, spad_block, rx_enable, comp_enable,
                       rst_early, rst_late, autozero, strobe, inject};
 
-    function automatic string output_name(input int index);
-        case (index)
-            14: return "code[5]";
-            13: return "code[4]";
-            12: return "code[3]";
-            11: return "code[2]";
-            10: return "code[1]";
-            9:  return "code[0]";
-            8:  return "cal_done";
-            7:  return "spad_block";
-            6:  return "rx_enable";
-            5:  return "comp_enable";
-            4:  return "rst_early";
-            3:  return "rst_late";
-            2:  return "autozero";
-            1:  return "strobe";
-            default: return "inject";
-        endcase
-    endfunction
 
     // ------------------------------------------------------------ checks
     logic        checking     = 1'b0;

@@ -257,10 +257,7 @@ def parameter_table(spec, run):
     for label, value, form in rows:
         lines.append("   * - " + label)
         lines += ["     - " + form % value(*column) for column in columns]
-    path = os.path.join(HERE, "model_parameters.rst")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    print("wrote " + os.path.relpath(path))
+    write_rst("model_parameters.rst", lines)
 
 
 RATIO_LINE = re.compile(r"^#\s+(\d+) counts: ([-+0-9.]+) % systematic, ([0-9.]+) % rms", re.M)
