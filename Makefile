@@ -62,9 +62,12 @@ build/cosim/trim_search.so: $(COSIM_SOURCES)
 	@test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
 
 # ---------------------------------------------------------------- benches
-events: benches/channel_spad.spice
+# The seeded SPAD schedules are test inputs, committed in tests/cases/
+SCHEDULES := $(foreach name,channel rate,tests/cases/$(name)_spad.spice tests/cases/$(name)_events.csv)
 
-benches/channel_spad.spice benches/channel_events.csv: benches/channel_events.py
+events: $(SCHEDULES)
+
+$(SCHEDULES) &: benches/channel_events.py
 	python3 benches/channel_events.py
 
 channel: all
@@ -94,7 +97,7 @@ datasheet:
 # Longer runs made outside CI; their tables are kept in the design review
 CONVERGED := counter follower receiver level_up bias frontend vs_buffer \
              comparator comparator_offset crossing rate droop energy trim matching \
-             boundary frame channel model
+             boundary channel model
 CROSSED   := frontend latch counter follower vs_buffer comparator receiver \
              level_up bias rate trim crossing
 

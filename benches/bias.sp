@@ -76,5 +76,6 @@ echo i_core_ua     = $&i_core_ua
 echo i_off_na      = $&i_off_na
 echo v_comp_port_v = $&v_comp
 echo v_fol_port_v  = $&v_fol
+rusage all
 .endc
 .end

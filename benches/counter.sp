@@ -121,6 +121,7 @@ meas tran wide_last find v(bin) at=259.9n
 let step_wide = 1000*(wide_first - wide_last)/8
 let width_slope = 100*(step_wide - $narrow_level)/2/$step_level
 echo "width_slope_pct = $&width_slope"
+rusage all
 .endc
 
 .end

@@ -3,6 +3,8 @@
 * droop.sp                         bin droop after counting and after reset
 * ----------------------------------------------------------------------------
 
+.include $ROOT/spice/photon_path.spice
+
 * Two counters with their followers (read low) and the parked comparator.
 * The counted bin takes 64 transfers at 50 MHz from 500 ns, the other stays
 * at its reset level.  Both are read at 2 us and 22 us.
@@ -33,6 +35,7 @@ cdis    discharge 0 16f
 * ---------------------------------------------------------------- circuit
 xcount sel      discharge vs rst_count rst_count_b vcap_count vdd33 0 counter
 xhold  sel_idle discharge vs rst_hold  rst_hold_b  vcap_hold  vdd33 0 counter
+xwires vcap_count vcap_hold 0 bin_wires
 xbias low low low ib_dac ib_buf ib_comp ib_early ib_late ib_rx vdd18 0 bias
 xload_dac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -70,5 +73,6 @@ let droop_lsb = vecmax(droops)
 echo "droop_counted_lsb = $&droop_counted_lsb"
 echo "droop_reset_lsb = $&droop_reset_lsb"
 echo "droop_lsb = $&droop_lsb"
+rusage all
 .endc
 .end

@@ -63,5 +63,6 @@ meas tran burst_j integ power from=0.2u to=1.48u
 meas tran idle_j  integ power from=1.52u to=2.8u
 let event_pj = (burst_j - idle_j) / 32 * 1e12
 echo "event_pj = $&event_pj"
+rusage all
 .endc
 .end

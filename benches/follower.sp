@@ -63,6 +63,7 @@ echo "idle_na = $&idle"
 echo "read_ua = $&reading"
 echo "out_high_v = $&high_final"
 echo "out_low_v = $&low_final"
+rusage all
 .endc
 
 .end

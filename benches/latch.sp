@@ -85,6 +85,7 @@ meas tran fire_rise when v(fire)=$&half rise=1
 meas tran event_rise when v(event)=$&half rise=1
 let lag_set = event_rise - fire_rise
 alterparam lag = $&lag_set
+rusage all
 reset
 
 * ---------------------------------------------------------------- events
@@ -184,6 +185,7 @@ echo "sel_late_width_ns = $&late_width"
 echo "discharge_lead_ps = $&lead"
 echo "wrong_selects = $&wrong"
 echo "energy_pj = $&energy"
+rusage all
 .endc
 
 .end

@@ -57,5 +57,6 @@ echo "outb_rise_ns = $&outb_rise_ns"
 echo "outb_fall_ns = $&outb_fall_ns"
 echo "delay_ns = $&delay_ns"
 echo "static_na = $&static_na"
+rusage all
 .endc
 .end

@@ -102,6 +102,7 @@ set numdgt=10
 option reltol=@DC_RELTOL@ itl1=1000 itl2=1000
 dc vcode 0 63 1
 wrdata vs_sweep.txt v(vs) v(xvs_path.xdac.tap) v(xvs_path.vsref)
+rusage all
 .endc
 .end
 """
@@ -156,6 +157,7 @@ set numdgt=10
 save v(vdd18) v(vdd33) v(vcap_early) v(vcap_late) v(xphoton.sel_early) v(xphoton.xearly.cp) v(vs)
 run
 @MEASURES@
+rusage all
 .endc
 .end
 """
@@ -191,6 +193,7 @@ cout   out  0 500f
 set num_threads=1
 set numdgt=10
 @ANALYSES@
+rusage all
 .endc
 .end
 """
@@ -230,6 +233,7 @@ noise v(out) vin dec 20 1 1e11
 setplot noise2
 let follower_noise_v = onoise_total
 print follower_noise_v
+rusage all
 .endc
 .end
 """

@@ -7,7 +7,7 @@
 .include $ROOT/spice/vs_path.spice
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/clocks.spice
-.include $ROOT/benches/rate_spad.spice
+.include $ROOT/tests/cases/rate_spad.spice
 
 vdd18  vdd18 0 {vdd}
 vdd33  vdd33 0 {vdd33}
@@ -74,5 +74,6 @@ meas tran vs_mean avg v(vs) from=100n to=180n
 echo "vs_v = $&vs_mean"
 linearize v(vcap_early) v(vcap_late) v(xphoton.event)
 wrdata bins.txt v(vcap_early) v(vcap_late) v(xphoton.event)
+rusage all
 .endc
 .end

@@ -55,5 +55,6 @@ echo "duty_pct = $&duty_pct"
 echo "on_ua = $&on_ua"
 echo "off_na = $&off_na"
 echo "clk_off_v = $&clk_off"
+rusage all
 .endc
 .end

@@ -107,5 +107,6 @@ option reltol=1e-5 itl1=1000 itl2=1000 sparse
 dc vcode 0 63 1
 wrdata trim_vs.txt v(vs)
 
+rusage all
 .endc
 .end

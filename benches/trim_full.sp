@@ -76,5 +76,6 @@ save v(vcap_early) v(vs)
 run
 linearize v(vcap_early)
 wrdata trim_full.txt v(vcap_early)
+rusage all
 .endc
 .end

@@ -183,5 +183,6 @@ if failed eq 0
 else
   echo error: $&failed settling measures failed
 end
+rusage all
 .endc
 .end

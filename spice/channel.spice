@@ -73,8 +73,6 @@ xout_inj   b_inject      vss vss vdd18 vdd18 inject      sky130_fd_sc_hd__buf_2
 cw_spad       spad         vss  10f   $ 50 um
 cw_inject     inject       vss  6f    $ 30 um
 cw_block      spad_block   vss  6f
-cw_vcap_early vcap_early   vss  6f    $ bin to follower and comparator, 30 um
-cw_vcap_late  vcap_late    vss  6f
 cw_rst_early  rst_early    vss  6f
 cw_rst_earlyb rst_early_b  vss  6f
 cw_rst_late   rst_late     vss  6f

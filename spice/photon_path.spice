@@ -16,7 +16,16 @@ cw_event      event      vss  4f    $ 20 um, latch beside the front end
 cw_sel_early  sel_early  vss  10f   $ 50 um to the early counter
 cw_sel_late   sel_late   vss  10f
 cw_discharge  discharge  vss  16f   $ 80 um to both counters
-cw_vcap_early vcap_early vss  2f    $ inside the counter pair
-cw_vcap_late  vcap_late  vss  2f
+xbin_wires    vcap_early vcap_late vss                                bin_wires
 
 .ends photon_path
+
+* ---------------------------------------------------------------- bin wires
+* Every wire that a bin sees, for every testbench that holds the bins, so
+* that a slice counts the step of the whole channel
+.subckt bin_wires vcap_early vcap_late vss
+cw_vcap_early vcap_early vss  2f    $ inside the counter pair
+cw_vcap_late  vcap_late  vss  2f
+cw_read_early vcap_early vss  6f    $ bin to follower and comparator, 30 um
+cw_read_late  vcap_late  vss  6f
+.ends bin_wires

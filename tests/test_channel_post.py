@@ -24,7 +24,7 @@ def synthetic(events, steps=None, swap=False, record_end=None, lost=()):
         to_early = kind in ("early", "frame2", "crossing")
         if swap:
             to_early = not to_early
-        if kind in ("blocked", "calibration") or index in lost:
+        if kind in ("blocked", "calibration", "stop") or index in lost:
             continue
         pulse[(time >= at + 0.6) & (time < at + 3.1)] = 1.8
         if to_early:
@@ -152,3 +152,42 @@ def test_options_set_the_count_and_the_schedule(tmp_path):
     path.write_text("time_ns,kind\n" + "".join(f"{at},{kind}\n" for at, kind in events))
     assert channel_post.main(["post", "--counts", "8", "--schedule", str(path), str(tmp_path)]) == 0
     assert channel_post.main(["post", "--schedule", str(path), str(tmp_path)]) == 1
+
+
+def two_frames():
+    """A first frame and its stop, then a second frame and its stop."""
+    first = schedule(early=64, late=2, crossing=0, blocked=2)
+    short_stop = first[-1][0] + 100.0
+    second = [(short_stop + 400.0 + 40.0 * index, "frame2") for index in range(8)]
+    long_stop = second[-1][0] + 100.0
+    return first + second + [(short_stop, "stop"), (long_stop, "stop")], short_stop, long_stop
+
+
+def test_record_to_the_first_stop_judges_the_first_frame():
+    events, short_stop, _ = two_frames()
+    time, early, late, pulse = synthetic(events, record_end=short_stop + 0.5)
+    figures, errors = channel_post.measure(events, time, early, late, pulse)
+    assert errors == []
+    assert figures["step_mv"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["frame2_step_mv"] != figures["frame2_step_mv"]
+
+
+def test_record_to_the_last_stop_judges_the_second_frame():
+    events, _, long_stop = two_frames()
+    steps = [STEP] * len(events)
+    for index, (_, kind) in enumerate(events):
+        if kind == "frame2":
+            steps[index] = 1.1 * STEP
+    time, early, late, pulse = synthetic(events, steps, record_end=long_stop + 0.5)
+    figures, errors = channel_post.measure(events, time, early, late, pulse)
+    assert errors == []
+    assert figures["step_mv"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["frame2_step_mv"] == pytest.approx(6.6, rel=1e-6)
+
+
+def test_record_ending_at_no_stop_fails():
+    events, short_stop, long_stop = two_frames()
+    for end in (short_stop - 30.0, (short_stop + long_stop) / 2, long_stop + 30.0):
+        time, early, late, pulse = synthetic(events, record_end=end)
+        with pytest.raises(channel_post.MeasurementError):
+            channel_post.measure(events, time, early, late, pulse)

@@ -56,3 +56,47 @@ def test_relative_tolerance_of_a_step():
 def test_missing_refined_figure_fails():
     with pytest.raises(convergence.ConvergenceError):
         convergence.compare({"spec": []}, "bench", {"a": 1.0}, {})
+
+
+def test_deciding_trial_is_the_first_bit_apart():
+    assert convergence.deciding_trial(35, 35) is None
+    assert convergence.deciding_trial(35, 34) == 6
+    assert convergence.deciding_trial(34, 35) == 6
+    assert convergence.deciding_trial(31, 32) == 1
+    assert convergence.deciding_trial(40, 44) == 4
+
+
+def test_codes_one_apart_converge_only_within_the_shift():
+    base = {"code": 35.0, "trial_fall_mv_6": 192.10}
+    within = {"code": 34.0, "trial_fall_mv_6": 191.95}
+    rows = convergence.search_rows("channel", base, within)
+    assert rows[0][5].startswith("converged")
+    assert rows[1][1] == pytest.approx(0.10)
+    assert rows[1][3] == pytest.approx(-0.15)
+    # a margin larger than the shift cannot flip the decision
+    outside = {"code": 34.0, "trial_fall_mv_6": 192.05}
+    assert convergence.search_rows("channel", base, outside)[0][5].startswith("NOT CONVERGED")
+    # two codes apart never converge, however small the margin
+    far = {"code": 37.0, "trial_fall_mv_4": 191.0}
+    assert convergence.search_rows("channel", {"code": 35.0, "trial_fall_mv_4": 192.01},
+                                   far)[0][5].startswith("NOT CONVERGED")
+    assert convergence.search_rows("channel", {"code": 33.0}, {"code": 33.0})[0][5] == "converged"
+
+
+def test_codes_apart_without_trial_falls_fail():
+    with pytest.raises(convergence.ConvergenceError):
+        convergence.search_rows("channel", {"code": 35.0}, {"code": 34.0})
+
+
+def test_forced_channel_ties_every_code_pin():
+    top = "".join(f"xout_code{bit} b_code{bit}       vss vss vdd18 vdd18 code{bit} buf\n"
+                  for bit in range(6)) + "xout_done  b_cal_done vss\n"
+    tied = convergence.forced_channel(top, 37)
+    assert "xout_code0 vdd18" in tied and "xout_code2 vdd18" in tied
+    assert "xout_code5 vdd18" in tied and "xout_code1 vss" in tied
+    assert "xout_code3 vss" in tied and "xout_code4 vss" in tied
+    assert "xout_done  b_cal_done" in tied
+    with pytest.raises(convergence.ConvergenceError):
+        convergence.forced_channel(top, 64)
+    with pytest.raises(convergence.ConvergenceError):
+        convergence.forced_channel(top.replace("b_code3", "d_code3"), 37)

@@ -20,6 +20,7 @@ COUNTED = (0.5, 1.5)     # a counted bin moves by this many steps
 STILL = 0.5              # an untouched bin moves by less than this
 COUNTS = 64
 JUDGED = ("early", "late", "crossing", "blocked", "frame2")
+STOP_NS = 1.0            # a record ends this close to one of its schedule's stops
 
 
 class MeasurementError(Exception):
@@ -112,7 +113,25 @@ def event_drops(events, time, early, late, pulse, judged=JUDGED):
     return windows, spurious, begin
 
 
+def recorded(events, time):
+    """The events before the stop at which the record ends.
+
+    A schedule may list several stops (kind 'stop'): a run may end at any
+    of them, and firings after its end are not judged.  A record that ends
+    at none of them is an error.
+    """
+    stops = [at for at, kind in events if kind == "stop"]
+    if not stops:
+        return events
+    end = min(stops, key=lambda stop: abs(stop - time[-1]))
+    if abs(end - time[-1]) > STOP_NS:
+        raise MeasurementError(f"the record ends at {time[-1]:.1f} ns, at no stop "
+                               f"of the schedule ({', '.join(f'{at:.1f}' for at in stops)})")
+    return [(at, kind) for at, kind in events if at < end and kind != "stop"]
+
+
 def measure(events, time, early, late, pulse, needed=COUNTS):
+    events = recorded(events, time)
     windows, spurious, begin = event_drops(events, time, early, late, pulse)
     made = [(at, kind) for at, kind, _, _ in windows]
 
@@ -160,7 +179,7 @@ def classify(kind, early_steps, late_steps):
 
 
 def main(argv):
-    options = {"--counts": str(COUNTS), "--schedule": "benches/channel_events.csv"}
+    options = {"--counts": str(COUNTS), "--schedule": "tests/cases/channel_events.csv"}
     words = list(argv[1:])
     while words and words[0] in options:
         if len(words) < 2:

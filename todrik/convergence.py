@@ -7,7 +7,14 @@ The refined copy halves the maximum time step of every transient and
 divides the deck's reltol (its .options line) by three.  A figure is converged when
 the two runs differ by less than a tenth of its row's tolerance.
 
-Usage: python3 -m todrik.convergence [--jobs N] [--out FILE] [--tabulate] BENCH [BENCH ...]
+The channel's calibrated code is quantized, so the channel is judged on its
+continuous figures: the step before trim, and the step of both runs forced
+to one code (--force-code).  Their codes may differ where the trial that
+first decided differently lay closer to the target than the refinement
+moved it; the table gives that margin.
+
+Usage: python3 -m todrik.convergence [--jobs N] [--folder DIR] [--out FILE] [--tabulate]
+       [--force-code N] BENCH [BENCH ...]
 """
 
 import argparse
@@ -37,6 +44,12 @@ TOLERANCES = {
     "rate.poisson_step_mv": ("relative", 0.003),
     "boundary.offset_ps": ("absolute", 1.0),
 }
+
+# The search holds the early bin's fall in each trial against vdd33 - vtarget
+TARGET_MV = 192.0
+CODE_BITS = 6
+FORCED = "channel_forced"
+CODE_PIN = re.compile(r"^(xout_code(\d)\s+)b_code\d\b", re.MULTILINE)
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 TRAN = re.compile(r"^\s*\.?tran\s", re.IGNORECASE)
@@ -80,10 +93,48 @@ def refine(text, where):
     return "\n".join(lines) + "\n"
 
 
-def write_refined(config, names):
+def forced_channel(text, code):
+    """The channel top with its code pins tied to a fixed code, so the search
+    still runs but the DAC holds that code."""
+    if not 0 <= code < 2 ** CODE_BITS:
+        raise ConvergenceError(f"code {code} is not a {CODE_BITS}-bit code")
+    tied = CODE_PIN.sub(lambda match: match.group(1)
+                        + ("vdd18" if code >> int(match.group(2)) & 1 else "vss"), text)
+    if len(CODE_PIN.findall(text)) != CODE_BITS:
+        raise ConvergenceError(f"the channel top has not {CODE_BITS} code buffers")
+    return tied
+
+
+def write_forced(benches, code):
+    """Benches channel_forced and channel_forced_refined at one code."""
+    with open("spice/channel.spice") as handle:
+        top = os.path.abspath(os.path.join(FOLDER, "channel_forced.spice"))
+        with open(top, "w") as out:
+            out.write(forced_channel(handle.read(), code))
+    bench = dict(benches["channel"])
+    with open(bench["deck"]) as handle:
+        text = handle.read()
+    include = ".include $ROOT/spice/channel.spice"
+    if include not in text:
+        raise ConvergenceError(f"{bench['deck']} does not include the channel top")
+    text = text.replace(include, f".include {top}")
+    entries = []
+    for name, deck_text in ((FORCED, text), (FORCED + "_refined", refine(text, bench["deck"]))):
+        deck = os.path.join(FOLDER, name + ".sp")
+        with open(deck, "w") as handle:
+            handle.write(deck_text)
+        entry = dict(bench, name=name, deck=deck, minutes=4 * bench.get("minutes", 30))
+        entries.append("[[bench]]\n" + "".join(
+            f"{key} = {toml_value(value)}\n" for key, value in entry.items()))
+    return entries
+
+
+def write_refined(config, names, force_code=None):
     os.makedirs(FOLDER, exist_ok=True)
     benches = {bench["name"]: bench for bench in config["bench"]}
     entries = [f'include = "{CONFIG}"\n']
+    if force_code is not None:
+        entries += write_forced(benches, force_code)
     for name in names:
         if name not in benches:
             raise ConvergenceError(f"no bench named {name} in {CONFIG}")
@@ -193,17 +244,76 @@ def compare(config, bench, base, refined):
     return rows
 
 
+def deciding_trial(code, other):
+    """The trial (1 for the MSB) at which two searches first decided apart."""
+    if code == other:
+        return None
+    return CODE_BITS + 1 - (int(code) ^ int(other)).bit_length()
+
+
+def search_rows(bench, base, refined):
+    """Rows for a calibrated code and the margin of the trial that set it.
+
+    Equal codes are converged.  Codes one apart are converged where the
+    first trial that decided apart lay within the refinement's shift of the
+    target, since any shift of that size flips that decision.
+    """
+    code, other = base["code"], refined["code"]
+    trial = deciding_trial(code, other)
+    if trial is None:
+        return [(f"{bench}.code", code, other, 0.0, 0.0, "converged")]
+    key = f"trial_fall_mv_{trial}"
+    if key not in base or key not in refined:
+        raise ConvergenceError(f"{bench}.{key} is missing, so the codes' margin is unknown")
+    margin = base[key] - TARGET_MV
+    shift = refined[key] - base[key]
+    explained = abs(other - code) == 1 and abs(margin) <= abs(shift)
+    verdict = (f"converged (trial {trial} margin {margin:+.3f} mV, shift {shift:+.3f} mV)"
+               if explained else f"NOT CONVERGED (trial {trial} margin {margin:+.3f} mV, "
+               f"shift {shift:+.3f} mV)")
+    return [(f"{bench}.code", code, other, other - code, 1.0 if explained else 0.0, verdict),
+            (f"{bench}.{key} margin", margin, refined[key] - TARGET_MV, shift, float("nan"),
+             "reported")]
+
+
 def run_pair(config, refined_path, bench, fresh=True):
     rows = [row for row in config.get("spec", []) if row.get("figure", "").startswith(bench + ".")]
     samples = 2 if rows and all(row.get("samples") for row in rows) else 0
     # both at once, so that both read the same built layouts
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        base = pool.submit(simulate, CONFIG, bench, samples, fresh)
+        base = pool.submit(simulate, config_path_of(bench), bench, samples, fresh)
         finer = pool.submit(simulate, refined_path, f"{bench}_refined", samples, fresh)
         base, finer = base.result(), finer.result()
     run, base, finer = same_run(base, finer, bench)
+    if bench in ("channel", FORCED) and "code" in base:
+        return channel_rows(config, bench, base, finer)
     return [(f"{figure} ({run})" if run != "typical" else figure, *rest)
             for figure, *rest in compare(config, bench, base, finer)]
+
+
+def channel_rows(config, bench, base, refined):
+    """The channel's figures, with its quantized ones judged as such.
+
+    With the codes apart, the calibrated step and what follows from the code
+    are reported only; a forced-code pair judges the step.
+    """
+    name = "channel"
+    base = {key: value for key, value in base.items() if not key.startswith("points_")}
+    refined = {key: value for key, value in refined.items() if not key.startswith("points_")}
+    rows = compare(config, name, base, refined)
+    if bench == FORCED:
+        return [(f"{figure} (code {int(base['code'])} forced)", *rest)
+                for figure, *rest in rows if not figure.endswith(".code")]
+    coded = search_rows(name, base, refined)
+    if base["code"] != refined["code"]:
+        quantized = {f"{name}.{key}" for key in ("step_mv", "dnl_lsb", "frame2_step_mv")}
+        rows = [(figure, *rest[:4], "reported (codes apart)") if figure in quantized
+                else (figure, *rest) for figure, *rest in rows]
+    return [row for row in rows if row[0] != f"{name}.code"] + coded
+
+
+def config_path_of(bench):
+    return os.path.join(FOLDER, "refined.toml") if bench == FORCED else CONFIG
 
 
 def table(rows):
@@ -220,20 +330,27 @@ def table(rows):
 
 
 def main(argv):
+    global FOLDER
     parser = argparse.ArgumentParser(prog="convergence")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--out", default=os.path.join(FOLDER, "table.md"))
+    parser.add_argument("--folder", default=FOLDER,
+                        help="where the refined decks and both runs go")
+    parser.add_argument("--out", help="the table, by default FOLDER/table.md")
+    parser.add_argument("--force-code", type=int,
+                        help="also run the channel at this code, as committed and refined")
     parser.add_argument("--tabulate", action="store_true",
                         help="tabulate the runs already in the run folders, run nothing")
     parser.add_argument("benches", nargs="+")
     arguments = parser.parse_args(argv[1:])
+    FOLDER = arguments.folder
+    arguments.out = arguments.out or os.path.join(FOLDER, "table.md")
 
     with open(CONFIG, "rb") as handle:
         config = tomllib.load(handle)
     with open(config["include"], "rb") as handle:
         config["spec"] = config.get("spec", []) + tomllib.load(handle).get("spec", [])
     try:
-        refined_path = write_refined(config, arguments.benches)
+        refined_path = write_refined(config, arguments.benches, arguments.force_code)
     except ConvergenceError as error:
         print(f"convergence: {error}", file=sys.stderr)
         return 1
@@ -245,13 +362,16 @@ def main(argv):
             print(f"convergence: {error}", file=sys.stderr)
             return [(f"{bench} (no figures)", math.nan, math.nan, math.nan, math.nan, "FAILED")]
 
+    benches = list(arguments.benches)
+    if arguments.force_code is not None:
+        benches.append(FORCED)
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-        rows = [row for result in pool.map(attempt, arguments.benches) for row in result]
+        rows = [row for result in pool.map(attempt, benches) for row in result]
     text = table(rows)
     with open(arguments.out, "w") as handle:
         handle.write(text)
     print(text)
-    return 1 if any(row[5] in ("NOT CONVERGED", "FAILED") for row in rows) else 0
+    return 1 if any(row[5].startswith(("NOT CONVERGED", "FAILED")) for row in rows) else 0
 
 
 if __name__ == "__main__":

@@ -41,7 +41,7 @@ def measure(events, time, early, late, pulse):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    schedule = argv[2] if len(argv) > 2 else "benches/rate_events.csv"
+    schedule = argv[2] if len(argv) > 2 else "tests/cases/rate_events.csv"
     try:
         figures = measure(read_events(schedule), *read_bins(os.path.join(folder, "bins.txt")))
     except (MeasurementError, OSError) as error:
