@@ -27,13 +27,16 @@ xvs_path code0 code1 code2 code3 code4 code5 ib_dac ib_buf vs vdd18 vss vs_path
 * ---------------------------------------------------------------- stimulus
 xclocks phi phib gating_clocks
 
-* One avalanche every 40.025 ns, so each lands 25 ps later against the PHI
-* falling crossing (10.1875 ns + k * 40 ns).  Event 16 fires one nominal
+* One avalanche every 20.025 ns, so each lands 25 ps later against the PHI
+* falling crossing (10.1875 ns + k * 20 ns).  Event 16 fires one nominal
 * latency ahead of its crossing, the first 400 ps earlier than that.  The
 * drawn latch moves the flip by up to 150 ps over the corners, so the sweep
-* spans 0.8 ns and the reference steps stay clear of it.
+* spans 0.8 ns and the reference steps stay clear of it.  The anode has
+* recharged only to 0.2 V when the next avalanche comes, so every event
+* after the first reaches the latch about 12 ps sooner, and latency_ps
+* includes that.
 .param latency = 0.62n
-vfire fire 0 pulse(0 1 {50.1875n - 0.4n - latency} 50p 50p 0.45n 40.025n)
+vfire fire 0 pulse(0 1 {30.1875n - 0.4n - latency} 50p 50p 0.45n 20.025n 33)
 xspad spad fire spad_bench
 
 * quiet logic inputs, each held low by a standard cell
@@ -42,8 +45,8 @@ xinject quiet_in vss vss vdd18 vdd18 inject     sky130_fd_sc_hd__inv_2
 xblock  quiet_in vss vss vdd18 vdd18 spad_block sky130_fd_sc_hd__inv_2
 xread   quiet_in vss vss vdd18 vdd18 read       sky130_fd_sc_hd__inv_2
 
-* both bins reset for the first 40 ns
-vrst_in rst_in 0 pwl(0 {vdd} 40n {vdd} 40.2n 0)
+* both bins reset for the first 20 ns
+vrst_in rst_in 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 xrst_lv rst_in vss vss vdd18 vdd18 rst_lv sky130_fd_sc_hd__buf_2
 xup_e   rst_lv rst_early rst_early_b vdd18 vdd33 vss level_up
 xup_l   rst_lv rst_late  rst_late_b  vdd18 vdd33 vss level_up
@@ -58,7 +61,7 @@ xphoton spad inject spad_block read phi phib vs rst_early rst_early_b rst_late r
 * A 50 ps largest step keeps the run near half a minute but places the flip
 * about 15 ps late against a 10 ps step, so latency_ps is a coarse figure.
 save v(fire) v(xphoton.event) v(bin_early) v(bin_late) v(xphoton.sel_early) v(xphoton.sel_late) v(vdd18)
-tran 20p 1380n 0 50p
+tran 20p 686n 0 50p
 meas tran rail find v(vdd18) at=1n
 
 * front-end delay and event width of the first event
@@ -79,7 +82,7 @@ while k < 33
   let rank = k + 1
   meas tran fire_time when v(fire)=0.5 rise=$&rank
   let before = fire_time - 5n
-  let after = fire_time + 30n
+  let after = fire_time + 15n
   meas tran early_before find v(bin_early) at=$&before
   meas tran early_after find v(bin_early) at=$&after
   meas tran late_before find v(bin_late) at=$&before
@@ -89,7 +92,7 @@ while k < 33
   let early_steps[k] = 1000*(early_before - early_after)
   let late_steps[k] = 1000*(late_before - late_after)
   let select_widths[k] = 1e9*(early_area + late_area)/rail
-  let fire_offset[k] = 1e12*(fire_time - (50.1875n + 40n*k))
+  let fire_offset[k] = 1e12*(fire_time - (30.1875n + 20n*k))
   let k = k + 1
 end
 
@@ -136,6 +139,7 @@ echo "frontend_delay_ps = $&frontend_delay"
 echo "event_width_ns = $&event_width"
 echo "early_step_mv = $&early_reference"
 echo "late_step_mv = $&late_reference"
+rusage all
 .endc
 
 .end

@@ -17,7 +17,7 @@ vss       vss      0 0
 * through a 50 MHz ripple that stands in for clock and substrate coupling.
 * A slow anode without hysteresis crosses the threshold several times on it.
 .param rquench = 200k
-.param firings = 3
+.param firings = 2
 .param first   = 64.1875n
 .param injects = 1
 .param ripple  = 0
@@ -61,14 +61,15 @@ save v(event) v(fire) v(inject) v(vdd18) i(vfrontend)
 
 * ---------------------------------------------------------------- runs
 * One run for each quench resistor, the first with the deck's own values
-* and no ripple, so the width, delay and energy are read clean.  Each run
-* ends 1.5 recharge time constants after its last firing, with the anode at
-* 0.33 V, well below the lower threshold.
+* and no ripple, so the width, delay and energy are read clean.  The input
+* re-arms at most 1.62, 1.24 and 1.13 recharge time constants after a
+* firing (slow_cold), and each run ends a tail after its last firing.
 set resistances = ( 200e3     1e6       5e6       )
-set firings     = ( 3         1         1         )
+set firings     = ( 2         1         1         )
 set starts      = ( 64.1875n  14.1875n  14.1875n  )
 set inject_runs = ( 1         0         0         )
 set ripples     = ( 0         50m       50m       )
+set tails       = ( 2.5       1.5       1.3       )
 
 set extra_total = 0
 set missing_total = 0
@@ -87,14 +88,16 @@ foreach run 1 2 3
     alterparam first = $starts[$run]
     alterparam injects = $inject_runs[$run]
     alterparam ripple = $ripples[$run]
+    rusage all
     reset
   end
   let tau = $resistance * 50f
-  let stop = $starts[$run] + ($firings[$run] - 1) * 6 * tau + 1.5 * tau
+  let stop = $starts[$run] + ($firings[$run] - 1) * 6 * tau + $tails[$run] * tau
   set stop_time = "$&stop"
-* Half the maximum step, or reltol = 1e-4, moves no count and the width by
-* less than 0.01 ns.
-  tran 20p $stop_time 0 50p
+* Half this step, with reltol divided by 3, moves no count and the width
+* by less than 0.01 ns, and both make the first extra event at the same
+* ripple (150 mV at 5 Mohm, typical).
+  tran 20p $stop_time 0 100p
 
   meas tran rail find v(vdd18) at=1n
   let half = rail/2
@@ -244,6 +247,7 @@ echo "delay_ns = $delay_worst"
 echo "inject_delay_ns = $inject_delay"
 echo "energy_pj = $&energy_pj"
 echo "inject_energy_pj = $&inject_energy_pj"
+rusage all
 .endc
 
 .end
