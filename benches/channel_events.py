@@ -157,12 +157,12 @@ def rate_schedule():
     injects = [(cycle * PERIOD + RISE_CROSSING + 1.5, "burst") for cycle in range(3, 35)]
 
     cycle = 43
-    for _ in range(6):
+    for _ in range(4):
         schedule.fire(window_start(cycle, "early") + schedule.rng.uniform(0.0, WINDOW),
                       "isolated")
         cycle += 5
     poisson_start = (cycle + 5) * PERIOD
-    stop = schedule.poisson(poisson_start, "early", 16, "poisson")
+    stop = schedule.poisson(poisson_start, "early", 10, "poisson")
 
     params = {"burst_start": injects[0][0] - 1.5, "isolated_reset": 43 * PERIOD - 90.0,
               "poisson_reset": poisson_start - 90.0, "stop_time": stop + 20.0}

@@ -36,7 +36,7 @@ set nfet sky130_fd_pr__nfet_g5v0d10v5
 set pfet sky130_fd_pr__pfet_g5v0d10v5
 
 device follower_sink   $nfet {w 2 l 4 nf 2 botc 0}
-device follower_source $nfet {w 2 l 0.5 topc 0}
+device follower_source $nfet {w 1 l 0.5 topc 0}
 device follower_nread  $nfet {w 0.42 l 0.5 botc 0}
 device follower_clamp  $nfet {w 0.42 l 0.5 botc 0}
 device follower_pread  $pfet {w 0.42 l 10 topc 0}
@@ -45,11 +45,12 @@ device follower_pread  $pfet {w 0.42 l 10 topc 0}
 # Neighbouring substrate rings overlap to one tap 0.35 um wide. A shared
 # ring of 0.29 um leaves the tip implants of the two devices 0.66 um apart,
 # under the 0.7 um of hvntm.2. The pread row sits as low as the 0.76 um
-# from its well tap to the nread ring allows.
+# from its well tap to the nread ring allows. The follower device sits
+# 0.5 um low, so its gate contact and lower ring line up with the sink's.
 set top 4.43
 load follower_parts -silent
 place follower_sink    0      0
-place follower_source  6.085  0
+place follower_source  6.085 -0.5
 place follower_clamp  -6.085 -0.79
 place follower_nread  -6.085  1.31
 place follower_pread  -1.1    $top

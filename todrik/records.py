@@ -71,8 +71,8 @@ def reset():
     with open("benches/channel.sp") as handle:
         deck = handle.read()
     for name, release in RESET_RELEASES.items():
-        text = deck.replace(".include $ROOT/benches/channel_spad.spice",
-                            ".include $ROOT/benches/channel_spad.spice\n"
+        text = deck.replace(".include $ROOT/tests/cases/channel_spad.spice",
+                            ".include $ROOT/tests/cases/channel_spad.spice\n"
                             f".param reset_fall={release}n")
         if text == deck:
             raise SystemExit("records: the channel deck no longer includes its schedule")

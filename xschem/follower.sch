@@ -15,13 +15,13 @@ follower.sch      bin source follower, biased during read
 ------------------------------------------------------------} -400 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -300 0 0 {name=MSF
 L=0.5
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 -330 0 1 {name=l7 sig_type=std_logic lab=vdd33}
 C {lab_pin.sym} -20 -300 0 0 {name=l8 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 20 -270 0 1 {name=l9 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 20 -300 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {small gate: light load on the bin} 60 -280 0 0 0.2 0.2 {}
+T {W = 1 um halves the read kick on the bin} 60 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MSINK
 L=4
 W=2

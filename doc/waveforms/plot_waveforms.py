@@ -108,12 +108,12 @@ def write_decks(folder="build/waveforms"):
                       "v(xdut.xcomp.ref)", "v(vtarget)", "v(xdut.decision)",
                       "v(xdut.autozero)", "v(xdut.strobe)", "v(xdut.vs)",
                       "v(xdut.xcomp.d1)", "v(xdut.xcomp.d2)"])
-    control = f".control\nsave {nodes}\nrun\nwrdata trial.txt {nodes}\necho \"trial_written = 1\"\n"
-    trial = channel[:start] + control + channel[end:]
-    analysis = ".tran 0.5n {stop_time} 0 0.5n"
-    if analysis not in trial:
+    analysis = "tran 0.5n $&short_stop 0 0.5n"
+    if analysis not in channel[start:end]:
         raise SystemExit("benches/channel.sp no longer has the analysis this script shortens")
-    trial = trial.replace(analysis, ".tran 0.5n 1.3u 0 0.5n")
+    control = (f".control\nsave {nodes}\ntran 0.5n 1.3u 0 0.5n\n"
+               f"wrdata trial.txt {nodes}\necho \"trial_written = 1\"\n")
+    trial = channel[:start] + control + channel[end:]
     with open(os.path.join(folder, "trial_waves.sp"), "w") as handle:
         handle.write(trial)
 
