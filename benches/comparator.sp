@@ -3,6 +3,8 @@
 * comparator.sp              comparator trip error, kick and supply current
 * ----------------------------------------------------------------------------
 
+.include $ROOT/spice/photon_path.spice
+
 .param istep = 1.9u
 .param vstep = 0.192
 
@@ -53,6 +55,7 @@ xdis  high vss vss vdd18 vdd18 discharge sky130_fd_sc_hd__buf_2
 xread low  vss vss vdd18 vdd18 read      sky130_fd_sc_hd__buf_2
 xbin  sel_idle discharge vs rst rstb vbin      vdd33 vss counter
 xbinl sel_idle discharge vs rst rstb vbin_late vdd33 vss counter
+xwires vbin vbin_late vss bin_wires
 iib_fol vdd18 ib_fol 1u
 xfol  vbin      out_early read ib_fol vdd33 vss follower
 xfoll vbin_late out_late  read ib_fol vdd33 vss follower
@@ -77,13 +80,16 @@ cdec dec 0 5f
 
 .control
 save v(vbin) v(vbin_late) v(dec) v(vdd18) v(vdd33) i(vdd33c) i(vdd18c)
++ v(xdut.e1) v(xdut.e2) v(xdut.o1) v(xdut.o2)
 
 * ---------------------------------------------------------------- full trial
-tran 0.5n 1600n 0 0.5n
+tran 0.5n 1600n 0 10n
 meas tran half18     find v(vdd18) at=1n
-let thr = half18/2
-set thr = $&thr
 meas tran rail       find v(vdd33) at=1n
+let thr     = half18/2
+let osum_at = 1.2*rail
+set thr     = $&thr
+set osum_at = $&osum_at
 * The fall is counted from the stored level just before az falls.  The target
 * step on m saturates the preamplifier, and its tail and Miller coupling move
 * the bin by about 1 mV, but that returns once the pair balances at the trip.
@@ -139,6 +145,27 @@ let late_early_pct = 100*(late_step/count_step - 1)
 echo "count_cal_pct = $&count_cal_pct"
 echo "late_early_pct = $&late_early_pct"
 
+* the full trial is the first of the search
+set delay_a = 0.08n
+set delay_b = 0.16n
+set itry    = 1.9e-6
+meas tran dv find v(dec) at=920n
+let ediff = v(xdut.e1) - v(xdut.e2)
+let odiff = v(xdut.o1) - v(xdut.o2)
+let osum  = v(xdut.o1) + v(xdut.o2)
+meas tran ee  find ediff at=899.5n
+meas tran tcm when osum=$osum_at fall=1 td=900n
+let toda = tcm + $delay_a
+let todb = tcm + $delay_b
+meas tran oda find odiff at=$&toda
+meas tran odb find odiff at=$&todb
+let dec  = dv gt $thr
+set fall = $fall_first
+set dec  = $&dec
+set ee   = $&ee
+set oda  = $&oda
+set odb  = $&odb
+
 * ---------------------------------------------------------------- switch kick
 * With no target step the pair stays balanced, so the bin keeps only the
 * charge of the auto-zero switches.  That kick is not seen by the comparator,
@@ -146,8 +173,9 @@ echo "late_early_pct = $&late_early_pct"
 * steps, so it is added to the trip error below.
 alterparam vstep = 0
 alterparam istep = 0
+rusage all
 reset
-tran 0.5n 300n 0 0.5n
+tran 0.5n 300n 0 10n
 meas tran k0 find v(vbin) at=199.9n
 meas tran k1 find v(vbin) at=202.5n
 meas tran k2 find v(vbin) at=290n
@@ -161,105 +189,170 @@ echo "kick_mv = $&kick_mv"
 alterparam vstep = 0.192
 
 * ---------------------------------------------------------------- trip search
-* The fall is linear in the step current, so the bracket is set around the
-* current that gives 192 mV and then halved five times on the decision.  Every
-* tran opens a new plot, so results are carried in variables.
-* 1.9e-6 is the istep of the first trial
-let i192 = 1.9e-6*192/$fall_first
-set i192 = $&i192
-
-let i_try = 0.98*$i192
-set itry = $&i_try
-alterparam istep = $itry
-reset
-tran 0.5n 930n 0 0.5n
-meas tran f0 find v(vbin) at=199.9n
-meas tran f1 find v(vbin) at=899.5n
-meas tran dv find v(dec) at=920n
-let fall_try = 1000*(f0 - f1)
-let dec_try = dv gt $thr
-set i_lo = $itry
-set fall_lo = $&fall_try
-set dec_lo = $&dec_try
-
-let i_try = 1.02*$i192
-set itry = $&i_try
-alterparam istep = $itry
-reset
-tran 0.5n 930n 0 0.5n
-meas tran f0 find v(vbin) at=199.9n
-meas tran f1 find v(vbin) at=899.5n
-meas tran dv find v(dec) at=920n
-let fall_try = 1000*(f0 - f1)
-let dec_try = dv gt $thr
-set i_hi = $itry
-set fall_hi = $&fall_try
-set dec_hi = $&dec_try
-
-* widen once if the trip lies outside 2 %
-if $dec_lo = 1
-  set i_hi = $i_lo
-  set fall_hi = $fall_lo
-  set dec_hi = 1
-  let i_try = 0.9*$i192
-  set itry = $&i_try
-  alterparam istep = $itry
-  reset
-  tran 0.5n 930n 0 0.5n
-  meas tran f0 find v(vbin) at=199.9n
-  meas tran f1 find v(vbin) at=899.5n
-  meas tran dv find v(dec) at=920n
-  let fall_try = 1000*(f0 - f1)
-  let dec_try = dv gt $thr
-  set i_lo = $itry
-  set fall_lo = $&fall_try
-  set dec_lo = $&dec_try
-end
-if $dec_hi = 0
-  set i_lo = $i_hi
-  set fall_lo = $fall_hi
-  set dec_lo = 0
-  let i_try = 1.1*$i192
-  set itry = $&i_try
-  alterparam istep = $itry
-  reset
-  tran 0.5n 930n 0 0.5n
-  meas tran f0 find v(vbin) at=199.9n
-  meas tran f1 find v(vbin) at=899.5n
-  meas tran dv find v(dec) at=920n
-  let fall_try = 1000*(f0 - f1)
-  let dec_try = dv gt $thr
-  set i_hi = $itry
-  set fall_hi = $&fall_try
-  set dec_hi = $&dec_try
-end
-echo "bracket_low_mv = $fall_lo"
-echo "bracket_high_mv = $fall_hi"
-
-if ($dec_lo = 0) & ($dec_hi = 1)
-  repeat 5
-    let i_try = ($i_lo + $i_hi)/2
-    set itry = $&i_try
-    alterparam istep = $itry
-    reset
-    tran 0.5n 930n 0 0.5n
-    meas tran f0 find v(vbin) at=199.9n
-    meas tran f1 find v(vbin) at=899.5n
-    meas tran dv find v(dec) at=920n
-    let fall_try = 1000*(f0 - f1)
-    let dec_try = dv gt $thr
-    if dec_try = 1
-      set i_hi = $itry
-      set fall_hi = $&fall_try
-    else
-      set i_lo = $itry
-      set fall_lo = $&fall_try
+* Trials are placed on the StrongARM's output difference at two times after
+* the sum of its outputs falls through 1.2 vdd33.  oda (80 ps) stays linear
+* for about 1 mV either side of the trip, but its zero can lie 0.06 mV off
+* the decision's.  odb (160 ps) lies within about 0.02 mV but is in range
+* for only 0.15 mV.  ee, the input difference, places trials where both
+* clip, and the trip is interpolated on odb between the nearest two trials
+* that decide apart.
+set early_max = 1
+set late_max  = 0.4
+set span_max  = 0.3
+set step      = 0.3
+set push      = 0.1
+set push_late = 0.05
+set edge      = 0.02
+set have_lo   = 0
+set have_hi   = 0
+set fall_lo   = 0
+set fall_hi   = 0
+set ee_lo     = 0
+set ee_hi     = 0
+set oda_lo    = 0
+set oda_hi    = 0
+set odb_lo    = 0
+set odb_hi    = 0
+set found     = 0
+set count     = 1
+while $found = 0
+  * nearest trial either side
+  if $dec = 1
+    if ($have_hi = 0) | ($fall < $fall_hi)
+      set have_hi = 1
+      set fall_hi = $fall
+      set ee_hi   = $ee
+      set oda_hi  = $oda
+      set odb_hi  = $odb
+    end
+  else
+    if ($have_lo = 0) | ($fall > $fall_lo)
+      set have_lo = 1
+      set fall_lo = $fall
+      set ee_lo   = $ee
+      set oda_lo  = $oda
+      set odb_lo  = $odb
     end
   end
-  let trip_error_mv = ($fall_lo + $fall_hi)/2 - 192 + $kick_kept
-  echo "trip_error_mv = $&trip_error_mv"
-else
-  echo "no trip within 10 % of 192 mV"
+
+  if ($have_lo = 1) & ($have_hi = 1)
+    * bracketed: the latest difference that is in range at both ends
+    let span   = $fall_hi - $fall_lo
+    let guess  = ($fall_lo + $fall_hi)/2
+    let rise_b = ($odb_hi) - ($odb_lo)
+    let rise_a = ($oda_hi) - ($oda_lo)
+    let drop_e = ($ee_lo) - ($ee_hi)
+    if (abs($odb_lo) lt $late_max) & (abs($odb_hi) lt $late_max) & (rise_b gt 0)
+      let guess = $fall_lo - span*($odb_lo)/rise_b
+      if span le $span_max
+        let guess = max(min(guess, $fall_hi), $fall_lo)
+        let trip_error_mv = guess - 192 + $kick_kept
+        echo "trip_error_mv = $&trip_error_mv"
+        set found = 1
+        break
+      end
+      let shift = $push_late
+    else
+      let shift = $push
+      if (abs($oda_lo) lt $early_max) & (abs($oda_hi) lt $early_max) & (rise_a gt 0)
+        let guess = $fall_lo - span*($oda_lo)/rise_a
+      else
+        if drop_e gt 0
+          let guess = $fall_lo + span*($ee_lo)/drop_e
+        end
+      end
+    end
+    * The next trial goes past the guess towards the far end, so that the
+    * pair closes on the near end.
+    if (guess - $fall_lo) gt ($fall_hi - guess)
+      let fnext = guess - shift
+    else
+      let fnext = guess + shift
+    end
+    let fnext = max(min(fnext, $fall_hi - $edge), $fall_lo + $edge)
+  else
+    * one side only: extrapolate through the last two trials
+    if $dec = 1
+      set dir = -1
+    else
+      set dir = 1
+    end
+    let fnext = $fall + $dir*$step
+    if $count > 1
+      let dfall   = $fall - $fall_prev
+      let slope_b = (($odb) - ($odb_prev))/dfall
+      let slope_a = (($oda) - ($oda_prev))/dfall
+      let slope_e = (($ee) - ($ee_prev))/dfall
+      if (abs($odb) lt $late_max) & (abs($odb_prev) lt $late_max) & (slope_b gt 0)
+        let fnext = $fall - ($odb)/slope_b + $dir*$push_late
+      else
+        if (abs($oda) lt $early_max) & (abs($oda_prev) lt $early_max) & (slope_a gt 0)
+          let fnext = $fall - ($oda)/slope_a + $dir*$push
+        else
+          if slope_e lt 0
+            let fnext = $fall - ($ee)/slope_e + $dir*$push
+          end
+        end
+      end
+      if ((fnext - $fall)*$dir) le 0
+        let fnext = $fall + $dir*$step
+      end
+    end
+  end
+
+  * next current, on the fall against current of the first two trials
+  if $count = 1
+    let inext = $itry*192/$fall
+  else
+    if $count = 2
+      let slope = ($fall - $fall_prev)/($itry - $i_prev)
+      set slope    = $&slope
+      set i_ref    = $itry
+      set fall_ref = $fall
+    end
+    let inext = $i_ref + (fnext - $fall_ref)/$slope
+  end
+  set i_prev    = $itry
+  set fall_prev = $fall
+  set ee_prev   = $ee
+  set oda_prev  = $oda
+  set odb_prev  = $odb
+  set itry      = $&inext
+  if $count ge 9
+    break
+  end
+
+  alterparam istep = $itry
+  * drop old plots, so that a failed measure finds no earlier vector
+  rusage all
+  destroy all
+  reset
+  tran 0.5n 930n 0 10n
+  meas tran f0 find v(vbin) at=199.9n
+  meas tran f1 find v(vbin) at=899.5n
+  meas tran dv find v(dec) at=920n
+  let ediff = v(xdut.e1) - v(xdut.e2)
+  let odiff = v(xdut.o1) - v(xdut.o2)
+  let osum  = v(xdut.o1) + v(xdut.o2)
+  meas tran ee  find ediff at=899.5n
+  meas tran tcm when osum=$osum_at fall=1 td=900n
+  let toda = tcm + $delay_a
+  let todb = tcm + $delay_b
+  meas tran oda find odiff at=$&toda
+  meas tran odb find odiff at=$&todb
+  let fall = 1000*(f0 - f1)
+  let dec  = dv gt $thr
+  set fall = $&fall
+  set dec  = $&dec
+  set ee   = $&ee
+  set oda  = $&oda
+  set odb  = $&odb
+  let count_next = $count + 1
+  set count = $&count_next
 end
+if $found = 0
+  echo "no trip within 9 trials: falls $fall_lo and $fall_hi mV"
+end
+rusage all
 .endc
 .end
