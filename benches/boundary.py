@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # boundary.py                      bin boundary by bisection of the event time
 # ----------------------------------------------------------------------------
+import argparse
 import os
 import re
 import subprocess
@@ -10,11 +11,24 @@ import sys
 CROSSING_NS = 10.1875
 EARLY_PS = -1000.0
 LATE_PS = 0.0
-STEPS = 8
+STEPS = 10
+
+RELTOL = 1e-4
+TMAX_PS = 200
+
+# The fire ramp (0 to 1 V in 50 ps) jumps across the switch's hysteresis band
+# (0.4 to 0.6 V) at 30 ps, where the plain ramp reaches 0.6 V.  The plain ramp
+# let the ideal switch close anywhere in the band, up to 6 ps early at a 10 ps
+# step, so the boundary moved with the step.
+FIRE_CORNERS = ((0.0, 0.0), (0.0299, 0.39), (0.0300, 0.61), (0.050, 1.0),
+                (0.500, 1.0), (0.550, 0.0))
+
+MEASURES = ("early_before", "early_after", "late_before", "late_after", "event_before")
 
 DECK = """* boundary bisection step
 .include {header}
 .include {netlist}
+.include {root}/spice/photon_path.spice
 .include {root}/benches/spad.spice
 .include {root}/benches/clocks.spice
 
@@ -31,7 +45,7 @@ rvs   vs_source vs 1k
 cvs   vs 0 100p
 
 xclocks phi phib gating_clocks
-vfire fire 0 pwl(0 0 {fire}n 0 {fire_top}n 1 {fire_end}n 1 {fire_off}n 0)
+vfire fire 0 pwl(0 0 {fire_corners})
 xspad spad fire spad_bench
 rinject inject     vss 1k
 rblock  spad_block vss 1k
@@ -41,29 +55,31 @@ vrst_in rst_in 0 pulse({{vdd33}} 0 5n 200p 200p 1 2)
 xrstb rst_in rstb vdd33 vss driver33
 xrst  rstb   rst  vdd33 vss driver33
 
-xfront spad inject spad_block read event vdd18 vss frontend
-xlatch event phi phib sel_early sel_late discharge vdd18 vss latch
-xearly sel_early discharge vs rst rstb bin_early vdd33 vss counter
-xlate  sel_late  discharge vs rst rstb bin_late  vdd33 vss counter
-csel_early sel_early 0 10f
-csel_late  sel_late  0 10f
-cbin_early bin_early 0 2f
-cbin_late  bin_late  0 2f
+xphoton spad inject spad_block read phi phib vs rst rstb rst rstb bin_early bin_late
++       vdd18 vdd33 vss photon_path
 
-.options reltol=1e-3 trtol=1
+* The operating point can settle on the midpoint of the front end's set
+* latch, which then fires at 0.5 ns.  Its output is held low there,
+* because a nodeset did not keep it off the midpoint.
+.ic v(xphoton.xfrontend.q)=0
+
+.options reltol={reltol:g} trtol=1
 
 .control
 set num_threads=1
-save v(bin_early) v(bin_late)
-tran 5p 14.6n 0 10p
+save v(bin_early) v(bin_late) v(xphoton.event)
+tran 5p 14.6n 0 {tmax:g}p
 meas tran early_before find v(bin_early) at=8n
-meas tran early_after find v(bin_early) at=14.5n
-meas tran late_before find v(bin_late) at=8n
-meas tran late_after find v(bin_late) at=14.5n
-let early_drop = 1000*(early_before - early_after)
-let late_drop = 1000*(late_before - late_after)
-echo "early_drop = $&early_drop"
-echo "late_drop = $&late_drop"
+meas tran early_after  find v(bin_early) at=14.5n
+meas tran late_before  find v(bin_late)  at=8n
+meas tran late_after   find v(bin_late)  at=14.5n
+meas tran event_before max  v(xphoton.event)     from=0 to={fire:.6f}n
+echo "early_before = $&early_before"
+echo "early_after = $&early_after"
+echo "late_before = $&late_before"
+echo "late_after = $&late_after"
+echo "event_before = $&event_before"
+rusage all
 .endc
 .end
 """
@@ -75,7 +91,7 @@ def fail(message):
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
     values = [os.environ.get(name, "") for name in names]
     for name, value in zip(names, values):
         if not value:
@@ -83,13 +99,23 @@ def environment():
     return values
 
 
-# The decision moves by about 20 ps between a 50 ps and a 10 ps largest time
-# step, so every run is held to 10 ps.
-def decide(offset_ps, run, folder, header, netlist):
+def measures(text, deck):
+    if re.search(r"failed|^\s*error", text, re.I | re.M):
+        fail("a measure failed or ngspice reported an error in %s" % deck)
+    found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M))
+    missing = [name for name in MEASURES if name not in found]
+    if missing:
+        fail("no %s in the log of %s" % (", ".join(missing), deck))
+    return {name: float(found[name]) for name in MEASURES}
+
+
+def decide(offset_ps, run, folder, header, netlist, vdd, refine):
     fire = CROSSING_NS + offset_ps / 1000.0
-    text = DECK.format(header=header, netlist=netlist, root=os.getcwd(),
-                       fire="%.4f" % fire, fire_top="%.4f" % (fire + 0.05),
-                       fire_end="%.4f" % (fire + 0.5), fire_off="%.4f" % (fire + 0.55))
+    corners = " ".join("%.6fn %g" % (fire + time, value) for time, value in FIRE_CORNERS)
+    text = DECK.format(header=header, netlist=netlist, root=os.getcwd(), fire=fire,
+                       fire_corners=corners,
+                       reltol=RELTOL / 3 if refine else RELTOL,
+                       tmax=TMAX_PS / 2 if refine else TMAX_PS)
     deck = os.path.join(folder, "boundary_%02d.sp" % run)
     with open(deck, "w") as handle:
         handle.write(text)
@@ -99,24 +125,31 @@ def decide(offset_ps, run, folder, header, netlist):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         fail("ngspice failed on %s" % deck)
-    drops = dict(re.findall(r"^(early_drop|late_drop) = (\S+)$", result.stdout, re.M))
-    if len(drops) != 2:
-        fail("no bin drops in the log of %s" % deck)
-    early, late = float(drops["early_drop"]), float(drops["late_drop"])
+
+    values = measures(result.stdout, deck)
+    if values["event_before"] > vdd / 2:
+        fail("the front end fired before the avalanche in %s" % deck)
+    early = 1000 * (values["early_before"] - values["early_after"])
+    late = 1000 * (values["late_before"] - values["late_after"])
     if max(early, late) < 1.0:
         fail("no bin moved at %.1f ps" % offset_ps)
     print("run %d at %.1f ps: early %.3f mV, late %.3f mV" % (run, offset_ps, early, late))
     return early > late
 
 
-def main():
-    folder, header, netlist = environment()
+def main(argv):
+    parser = argparse.ArgumentParser(prog="boundary")
+    parser.add_argument("--refine", action="store_true",
+                        help="half the largest time step and a third of reltol")
+    options = parser.parse_args(argv[1:])
+    folder, header, netlist, vdd = environment()
+    vdd = float(vdd)
 
     early, late = EARLY_PS, LATE_PS
     seen = set()
     for run in range(STEPS):
         middle = (early + late) / 2
-        if decide(middle, run, folder, header, netlist):
+        if decide(middle, run, folder, header, netlist, vdd, options.refine):
             early = middle
             seen.add("early")
         else:
@@ -131,4 +164,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

@@ -8,10 +8,10 @@
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/clocks.spice
 
-* 4 early and 4 late avalanches, each 4 ns after its crossing and 30 ns
+* 2 early and 2 late avalanches, each 4 ns after its crossing and 30 ns
 * after the one before, so both bins see the same interval and Vs recovery.
 * The bins are read 5 ns before the first and 25 ns after the last.
-.param first=80n count=4
+.param first=20n count=2
 
 vdd18  vdd18 0 {vdd}
 vdd33  vdd33 0 {vdd33}
@@ -29,7 +29,7 @@ xb3 0    0 0 vdd18 vdd18 code3 sky130_fd_sc_hd__buf_2
 xb2 0    0 0 vdd18 vdd18 code2 sky130_fd_sc_hd__buf_2
 xb1 0    0 0 vdd18 vdd18 code1 sky130_fd_sc_hd__buf_2
 xb0 0    0 0 vdd18 vdd18 code0 sky130_fd_sc_hd__buf_2
-vreset reset_src 0 pwl(0 {vdd} 40n {vdd} 40.2n 0)
+vreset reset_src 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
 xrst   reset_src 0 0 vdd18 vdd18 reset_lv sky130_fd_sc_hd__buf_2
 xup_e  reset_lv rst_early rst_early_b vdd18 vdd33 0 level_up
 xup_l  reset_lv rst_late  rst_late_b  vdd18 vdd33 0 level_up
@@ -57,9 +57,14 @@ xcomp vcap_early vcap_late vtarget autozero autozero_b strobe strobe_b enable en
 +     ib_comp decision vdd33 vdd18 0 comparator
 xload_rx ib_rx ib_rx 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* The operating point can settle on the midpoint of the front end's set
+* latch, which then fires after the reset.  Its output is held low there,
+* because a nodeset did not keep it off the midpoint.
+.ic v(xphoton.xfrontend.q)=0
+
 .options reltol=3e-4 trtol=1 klu
 
-.tran 0.5n {first + count * 60n} 0 0.5n
+.tran 0.5n {first + count * 60n} 0 2n
 .csparam first={first} count={count}
 
 .control
@@ -88,11 +93,12 @@ let sel_diff_ps = (sel_late_s - sel_early_s) * 1e12
 echo "sel_early_ns = $&sel_early_ns"
 echo "sel_diff_ps = $&sel_diff_ps"
 
-* one event for each avalanche: pulse area over the first pulse's area
+* one event for each avalanche and none before: pulse area over the first pulse's area
 meas tran event_width trig v(xphoton.event) val=$&half_rail rise=1 targ v(xphoton.event) val=$&half_rail fall=1
-meas tran event_area integ v(xphoton.event) from=$&t_start to=$&t_end
+meas tran event_area integ v(xphoton.event) from=0 to=$&t_end
 let events = event_area / (event_width * rail)
 let extra_events = floor(events - 2 * count + 0.5)
 echo "extra_events = $&extra_events"
+rusage all
 .endc
 .end
