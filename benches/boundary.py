@@ -23,9 +23,7 @@ TMAX_PS = 200
 FIRE_CORNERS = ((0.0, 0.0), (0.0299, 0.39), (0.0300, 0.61), (0.050, 1.0),
                 (0.500, 1.0), (0.550, 0.0))
 
-MEASURES = ("early_before", "early_after", "late_before", "late_after", "event_before")
-
-DECK = """* boundary bisection step
+DECK = """* boundary bisection
 .include {header}
 .include {netlist}
 .include {root}/spice/photon_path.spice
@@ -45,6 +43,7 @@ rvs   vs_source vs 1k
 cvs   vs 0 100p
 
 xclocks phi phib gating_clocks
+.param fire = {crossing}n
 vfire fire 0 pwl(0 0 {fire_corners})
 xspad spad fire spad_bench
 rinject inject     vss 1k
@@ -68,21 +67,39 @@ xphoton spad inject spad_block read phi phib vs rst rstb rst rstb bin_early bin_
 .control
 set num_threads=1
 save v(bin_early) v(bin_late) v(xphoton.event)
-tran 5p 14.6n 0 {tmax:g}p
-meas tran early_before find v(bin_early) at=8n
-meas tran early_after  find v(bin_early) at=14.5n
-meas tran late_before  find v(bin_late)  at=8n
-meas tran late_after   find v(bin_late)  at=14.5n
-meas tran event_before max  v(xphoton.event)     from=0 to={fire:.6f}n
-echo "early_before = $&early_before"
-echo "early_after = $&early_after"
-echo "late_before = $&late_before"
-echo "late_after = $&late_after"
-echo "event_before = $&event_before"
-rusage all
+let early_ps = {early_ps:g}
+let late_ps = {late_ps:g}
+let step = 0
+while step < {steps}
+  let offset_ps = (early_ps + late_ps) / 2
+  let fire_at = {crossing}e-9 + offset_ps * 1e-12
+  alterparam fire = $&fire_at
+  reset
+  tran 5p 14.6n 0 {tmax:g}p
+  let watch_end = fire_at - 1p
+  meas tran early_before find v(bin_early) at=8n
+  meas tran early_after  find v(bin_early) at=14.5n
+  meas tran late_before  find v(bin_late)  at=8n
+  meas tran late_after   find v(bin_late)  at=14.5n
+  meas tran event_before max  v(xphoton.event) from=0 to=$&watch_end
+  let early_drop = 1000 * (early_before - early_after)
+  let late_drop = 1000 * (late_before - late_after)
+  echo "step $&step at $&offset_ps ps: early $&early_drop mV, late $&late_drop mV, event before $&event_before V"
+  if early_drop > late_drop
+    let early_ps = offset_ps
+  else
+    let late_ps = offset_ps
+  end
+  rusage all
+  destroy all
+  let step = step + 1
+end
 .endc
 .end
 """
+
+STEP = re.compile(r"^step (\d+) at (\S+) ps: early (\S+) mV, late (\S+) mV, "
+                  r"event before (\S+) V\s*$", re.M)
 
 
 def fail(message):
@@ -99,42 +116,47 @@ def environment():
     return values
 
 
-def measures(text, deck):
+def steps(text, deck, vdd):
+    """The bisection's steps from the log: offset, early and late drop (mV).
+
+    The deck bisects on the bins; each step is checked here again, and an
+    event before the avalanche, a step with no bin moved, a missing step or
+    a failed measure fails the run.
+    """
     if re.search(r"failed|^\s*error", text, re.I | re.M):
         fail("a measure failed or ngspice reported an error in %s" % deck)
-    found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M))
-    missing = [name for name in MEASURES if name not in found]
-    if missing:
-        fail("no %s in the log of %s" % (", ".join(missing), deck))
-    return {name: float(found[name]) for name in MEASURES}
+    found = [(int(step), float(offset), float(early), float(late), float(event))
+             for step, offset, early, late, event in STEP.findall(text)]
+    if [step for step, *_ in found] != list(range(STEPS)):
+        fail("%d of %d bisection steps in the log of %s" % (len(found), STEPS, deck))
+    for step, offset, early, late, event in found:
+        if event > vdd / 2:
+            fail("the front end fired before the avalanche at %.2f ps" % offset)
+        if max(early, late) < 1.0:
+            fail("no bin moved at %.2f ps" % offset)
+    return [(offset, early, late) for _, offset, early, late, _ in found]
 
 
-def decide(offset_ps, run, folder, header, netlist, vdd, refine):
-    fire = CROSSING_NS + offset_ps / 1000.0
-    corners = " ".join("%.6fn %g" % (fire + time, value) for time, value in FIRE_CORNERS)
-    text = DECK.format(header=header, netlist=netlist, root=os.getcwd(), fire=fire,
-                       fire_corners=corners,
-                       reltol=RELTOL / 3 if refine else RELTOL,
-                       tmax=TMAX_PS / 2 if refine else TMAX_PS)
-    deck = os.path.join(folder, "boundary_%02d.sp" % run)
-    with open(deck, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
-                            capture_output=True, text=True)
-    with open(deck[:-3] + ".log", "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        fail("ngspice failed on %s" % deck)
+def bisect(found):
+    """The offset (ps) from the steps, each of which must halve the bracket."""
+    early, late = EARLY_PS, LATE_PS
+    seen = set()
+    for offset, early_drop, late_drop in found:
+        if abs(offset - (early + late) / 2) > 1e-3:
+            fail("step at %.3f ps is not the middle of %.3f to %.3f ps" % (offset, early, late))
+        if early_drop > late_drop:
+            early = offset
+            seen.add("early")
+        else:
+            late = offset
+            seen.add("late")
+        print("step at %.2f ps: early %.3f mV, late %.3f mV" % (offset, early_drop, late_drop))
 
-    values = measures(result.stdout, deck)
-    if values["event_before"] > vdd / 2:
-        fail("the front end fired before the avalanche in %s" % deck)
-    early = 1000 * (values["early_before"] - values["early_after"])
-    late = 1000 * (values["late_before"] - values["late_after"])
-    if max(early, late) < 1.0:
-        fail("no bin moved at %.1f ps" % offset_ps)
-    print("run %d at %.1f ps: early %.3f mV, late %.3f mV" % (run, offset_ps, early, late))
-    return early > late
+    # a flip outside the bracket shows as one bin only
+    if seen != {"early", "late"}:
+        fail("every step went %s, so the flip lies outside %g to %g ps"
+             % (seen.pop(), EARLY_PS, LATE_PS))
+    return (early + late) / 2
 
 
 def main(argv):
@@ -145,22 +167,22 @@ def main(argv):
     folder, header, netlist, vdd = environment()
     vdd = float(vdd)
 
-    early, late = EARLY_PS, LATE_PS
-    seen = set()
-    for run in range(STEPS):
-        middle = (early + late) / 2
-        if decide(middle, run, folder, header, netlist, vdd, options.refine):
-            early = middle
-            seen.add("early")
-        else:
-            late = middle
-            seen.add("late")
-
-    # a flip outside the bracket shows as one bin only
-    if seen != {"early", "late"}:
-        fail("every run went %s, so the flip lies outside %g to %g ps"
-             % (seen.pop(), EARLY_PS, LATE_PS))
-    print("offset_ps = %.2f" % ((early + late) / 2))
+    corners = " ".join("{fire + %gn} %g" % (time, value) for time, value in FIRE_CORNERS)
+    text = DECK.format(header=header, netlist=netlist, root=os.getcwd(),
+                       crossing=CROSSING_NS, fire_corners=corners,
+                       early_ps=EARLY_PS, late_ps=LATE_PS, steps=STEPS,
+                       reltol=RELTOL / 3 if options.refine else RELTOL,
+                       tmax=TMAX_PS / 2 if options.refine else TMAX_PS)
+    deck = os.path.join(folder, "boundary.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
+                            capture_output=True, text=True)
+    with open(deck[:-3] + ".log", "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail("ngspice failed on %s" % deck)
+    print("offset_ps = %.2f" % bisect(steps(result.stdout, deck, vdd)))
 
 
 if __name__ == "__main__":
