@@ -101,8 +101,11 @@ CONVERGED := counter follower receiver level_up bias frontend vs_buffer \
 CROSSED   := frontend latch counter follower vs_buffer comparator receiver \
              level_up bias rate trim crossing
 
+# the channel is also run at one forced code, its nominal calibrated code
+FORCE_CODE ?= 33
+
 convergence: all
-	python3 -m todrik.convergence --jobs 4 $(CONVERGED)
+	python3 -m todrik.convergence --jobs 4 --force-code $(FORCE_CODE) $(CONVERGED)
 
 # the table is written whether the rows pass or not, and the status kept
 crossings: all

@@ -140,7 +140,13 @@ per event.
 -------------------------------
 
 With a 50 ps largest step the simulated bin boundary moved by about 20 ps
-against a 10 ps step.  The boundary testbench uses 10 ps.
+against a 10 ps step, and the boundary testbench was first held to 10 ps.
+Most of that movement was the bench SPAD's ideal switch, not the latch
+(8.4): on a plain 50 ps ramp the switch closed anywhere in its hysteresis
+band, at 0.48 V of control with a 10 ps step and 0.61 V with a 2 ps step.
+The fire ramp now jumps across the band, the switch closes at the same
+time at any step from 2 to 50 ps, and the testbench runs at a 200 ps
+largest step with reltol = 1e-4.
 
 3.5 A slow anode re-crossing the sense threshold
 ------------------------------------------------
@@ -447,7 +453,8 @@ Every transient testbench now runs at reltol = 1e-3 and trtol = 1 with an
 explicit largest step, the larger ones with KLU, and ``make convergence``
 checks each against a copy with half the largest step and reltol = 1e-4.
 The channel's schedule was shortened instead: the second frame and the
-read hold moved to the frame testbench, which runs at typical only.
+read hold moved to a frame testbench, which ran at typical only, and later
+back into the nominal channel run (8.1).
 
 6.2 Comparison read as a redirect
 ---------------------------------
@@ -581,3 +588,128 @@ data checks on the gate's enable pin against the rising and falling clock.
 The stock flow takes the clock period for ABC from the SDC as
 picoseconds, so the 20 ns period would reach ABC as 20 ps.  The flow's
 configuration sets ABC_CLOCK_PERIOD_IN_PS to 20000.
+
+
+8. Sign-off time
+================
+
+8.1 Where a channel run goes
+----------------------------
+
+Counted with ``rusage all`` (typical, the schedule before this section),
+the channel took 158,018 time points, of which 42,707 were rejected by the
+truncation-error test, and 587,235 Newton iterations.  Loading the device
+models took 1,690 s of its 2,100 s of analysis.  Of the accepted points,
+each calibration trial took 12,656 to 13,561 and the counting frame
+33,349, so calibration is two thirds of the run.  A 50 MHz cycle with an
+inject costs about 356 accepted points: 92 at the clock and inject rise
+and the event, 120 in the select and discharge sequence, 75 at the clock
+and inject fall and about 30 for the rest of the cycle at the 0.5 ns
+largest step.
+
+The 67 firings that fell in the SPAD's dead time cost about 90 accepted
+points each, so firing no sooner than the dead time after the last event
+took the counting frame only from 33,349 to 26,839 points.  The second
+frame, which had its own calibration in the frame testbench, now follows a
+longer read in the nominal channel run (2,582 and 7,093 points), and the
+corner runs stop after a short read.  The frame testbench, about 160,000
+time points with its calibration, is gone.
+
+8.2 Rejected time points
+------------------------
+
+About 27 % of the time points of every photon-path testbench are rejected
+(42,882 of 160,738 in the nominal channel run, 7,675 of 29,490 in the rate
+testbench).  They are truncation-error rejections at the edges inside the
+latch and the select drivers, which no breakpoint announces: raising itl4
+from 10 to 30 left a 1 us rate slice unchanged to the point.  Gear
+integration cost more (28,434 against 20,911 time points on the same
+slice), so the testbenches keep the trapezoidal rule.
+
+8.3 Channel run past its time-out
+---------------------------------
+
+The first nominal channel run with the second frame folded in was stopped
+by its 30-minute time-out while three other testbenches ran beside it; it
+took 38 minutes of CPU for 160,738 time points.  The channel's time-out is
+60 minutes again.  The per-run CPU time moves with the machine's load by a
+third or more, so the design review keeps each testbench's counts beside
+its minutes.
+
+8.4 Bench SPAD closing with the time step
+-----------------------------------------
+
+The bench SPAD's avalanche is an ideal switch with a 0.4 to 0.6 V
+hysteresis band.  On the plain 50 ps fire ramp it closed at 0.48 V of
+control with a 10 ps largest step, 0.58 V with 5 ps and 0.61 V with 2 ps,
+so the avalanche started up to 6 ps early and the bin boundary moved with
+the step (3.4).  The boundary testbench's ramp now jumps across the band
+at 30 ps, where the plain ramp reaches 0.6 V, and the switch closes then at
+any step from 2 to 50 ps.  Its offset at typical is -595.5 ps at every step
+from 2.5 to 200 ps, against -582.5 ps from the old deck, which reached the
+converged value only at a 2.5 ps step.
+
+8.5 Front-end latch on its midpoint
+-----------------------------------
+
+The operating point can settle with the front end's set-reset latch on its
+midpoint (both outputs near 0.8 V).  It did in 6 of 30 matching samples
+and in the boundary testbench, and the front end then fired once at
+start-up.  The matching testbench's old 40 ns reset hid the extra event,
+and in the boundary testbench it moved the offset by about 6 ps.  A
+nodeset did not keep the latch off the midpoint, so both testbenches set
+the latch's output low as an initial condition, and both count an event
+before the first firing as an error.
+
+8.6 Front-end runs that ended before the re-arm
+-----------------------------------------------
+
+The front-end testbench ended each run 1.5 recharge time constants after
+its last firing, but at slow_cold the input re-arms 1.62 time constants
+after a 200 kohm firing, because its input capacitance slows the recharge
+by about 16 % beyond 200 kohm and 50 fF.  Each quench resistor's run now
+has its own tail (2.5, 1.5 and 1.3 time constants for 200 kohm, 1 Mohm and
+5 Mohm), which leaves at least 8.8 ns from the re-arm to the end of the
+run at every corner and over 30 samples.
+
+8.7 Comparator trip read from a bracket
+---------------------------------------
+
+The comparator testbenches bisected the trip point five times and printed
+the middle of the last bracket, which carries up to 0.117 mV of error.  At
+typical the trip error read 0.15 mV where a fine sweep of the decision puts
+it at 0.08 to 0.10 mV, and the kick at fast_hot read 0.122 mV at the 0.5 ns
+step against 0.110 mV at any step from 0.25 to 10 ns.  The search now
+places its trials and interpolates the trip on the StrongARM's output
+difference 160 ps after the sum of its outputs falls through 1.2 vdd33,
+between the nearest trials that decide apart (at most 0.3 mV).  The
+preamplifier's own difference cannot serve, because the auto-zero stores
+its offset there, and the difference 80 ps after the crossing lay up to
+0.06 mV from the decision, because the latch pair's mismatch acts later.
+
+8.8 Slices lighter than the channel
+-----------------------------------
+
+The slice testbenches (rate, trim, matching, comparator, energy) left out
+the 6 fF from each bin to its follower and the comparator that the channel
+top carried, so a slice at code 33 counted 6.067 mV where the channel
+counted 5.985 to 5.991 mV.  Every wire that a bin sees now sits in one
+subcircuit, ``bin_wires`` in the photon path, and every testbench that
+holds the bins includes it.  The boundary testbench also lacked the event
+and discharge wires of the photon path and now simulates the photon path
+itself, which moves its mean offset from -597.8 to about -609 ps.
+
+8.9 Read kick
+-------------
+
+Raising read pulled each bin down by about 1 mV, the channel charge that
+the follower's input device draws from the floating bin as its sink turns
+on and its source falls from about 0.6 V to about 1.1 V below the bin.
+The kick grows with the bin's level: in the nominal channel run with the
+old follower the early bin, 64 counts down, fell 1.21 mV and the late bin,
+6 counts down, 0.81 mV.  The input device is now 1 um wide instead of
+2 um, which halves its channel charge: on a floating 700 fF bin at 3.0 V
+the kick went from 1.040, 1.000 and 1.123 mV to 0.562, 0.540 and 0.607 mV
+at typical, slow_cold and fast_hot (extracted follower), and the
+follower settles 18 to 20 ns later (392, 371 and 437 ns).
+

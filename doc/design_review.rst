@@ -991,3 +991,74 @@ that the sign-off applies to a copy of the project, and each is caught.
    * - ``cal_start_sampled_live``
      - the search reads the cal_start pin in place of its synchronised copy
      - logic_bench (logic testbench)
+
+
+10. Sign-off time, slice loads and the read kick
+================================================
+
+The landed channel was run again with every testbench's time points and
+Newton iterations counted, and its slices and its read were compared with
+the whole channel.  Five findings came back.  Their fixes and the runs
+that cover them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R27
+     - The test inputs that the project writes, the event schedules and
+       their SPICE sources, stood in ``benches/``, and the README's results
+       rows did not say whether a figure came from the schematic, the
+       extracted core or the model.
+     - moderate
+     - The schedules and their PWL sources are in ``tests/cases/`` beside
+       a note of their generator, and the README's results table has a
+       source column.
+     - ``tests/cases/README.rst``; README, section 3.
+   * - R28
+     - The channel calibrated to code 35 as committed and 34 refined, so a
+       calibrated step could never converge closer than one code (1.1 %).
+     - moderate
+     - The channel is judged on its continuous figures, the step before
+       trim and the step of both runs forced to one code.  Their codes may
+       differ by one where the trial that decided apart lay within the
+       refinement's shift of 192 mV, and the table gives that margin.
+     - ``make convergence`` on the channel (section 5): @@R28@@
+   * - R29
+     - Clean-clone sign-off runs took 143 to 201.5 CPU-minutes on quiet
+       days and 332 on a loaded one, against the 120 CPU-minutes that a
+       2-core CI machine has, and the four-bin variant still has to be
+       added.
+     - serious
+     - Each testbench's cost is kept as counts (time points, Newton
+       iterations, matrix load time).  The second frame, the read kick and
+       the read drift are in the nominal channel run, and the frame
+       testbench is gone.  No firing falls in the SPAD's dead time.  The
+       comparator's trip is interpolated instead of bisected, and the
+       matching, boundary, front-end, crossing and rate schedules are
+       shorter (design notes 8).
+     - Section 8: @@R29@@
+   * - R34
+     - The slices left out the channel top's 6 fF from each bin to its
+       follower and the comparator, so a photon-path slice at code 33
+       counted 6.067 mV where the whole channel counted 5.985 to
+       5.991 mV.
+     - moderate
+     - Every wire that a bin sees is in the subcircuit ``bin_wires`` of
+       the photon path, which every testbench that holds the bins
+       includes (design notes 8.8).
+     - Trim testbench at typical: 6.0025 mV at code 33 (5.934 mV at code
+       32), against the channel's 5.991 mV at code 33 (0.19 %); @@R34@@
+   * - R35
+     - Raising read pulled both bins down by 0.8 to 1.2 mV while the
+       followers settled, and the read drift was measured only after it.
+     - moderate
+     - The nominal channel run reports the kick of each bin, and the
+       follower's input device is 1 um wide instead of 2 um, which halves
+       its channel charge (design notes 8.9).
+     - @@R35@@

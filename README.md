@@ -121,8 +121,8 @@ runs the whole channel and `make check` runs the tests:
 | `make channel` | builds the netlists and the co-simulation library, then runs the whole channel at typical and prints its figures |
 | `make waveforms` | reruns the two waveform testbenches at typical and redraws the plots of section 4 |
 | `make pictures` | redraws the layout pictures in `doc/layout/` from the built GDS (needs the klayout Python module) |
-| `make check` | builds everything, runs the Python tests, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` (this is what CI runs) and prints the time of each testbench |
-| `make convergence` | runs each testbench at typical as committed and with half its largest step and a third of its reltol, and tabulates the figures (outside CI) |
+| `make check` | builds everything, runs the Python tests, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` (this is what CI runs) and prints the time, time points and Newton iterations of each testbench |
+| `make convergence` | runs each testbench at typical as committed and with half its largest step and a third of its reltol, the channel also at one forced code, and tabulates the figures (outside CI) |
 | `make crossings` | runs each block's shortest testbenches at the crossings of the specified ranges, `doc/crossings/crossings.toml` (outside CI) |
 | `make records` | the review's one-off runs: trim with Cint scaled by 0.8 and 1.25, reset released either side of a clock crossing, a second 30-seed matching set and the full 64-code trim transient (outside CI) |
 | `make datasheet RUN="..."` | redraws the datasheet's curves and tables from the folders of the last `signoff run signoff/todrik.toml` (needs matplotlib) |
@@ -151,8 +151,8 @@ model's step at any code, event train or bin level.
 | `rtl/` | trim search and its d_cosim wrapper |
 | `tb/` | the search's self-checking testbench, its reference model, the Icarus reset test and their runner |
 | `flow/` | the search through the kit's stock OpenROAD flow: configuration, SDC, timing script and runner |
-| `benches/` | ngspice testbenches, the model's block runs, the bench SPAD model and clock sources, the seeded event schedules and their generator |
+| `benches/` | ngspice testbenches, the model's block runs, the bench SPAD model and clock sources, and the generator of the seeded event schedules |
 | `todrik/` | the channel model, measurement scripts run after the benches, the convergence and record runs and the bench time report |
-| `tests/` | tests of the model and the measurement scripts, planted faults |
+| `tests/` | tests of the model and the measurement scripts, planted faults, and the seeded event schedules in `tests/cases/` |
 | `signoff/` | sign-off configurations (channel, and one for each drawn block), locked limits, pending list |
 | `doc/` | datasheet and its curve generator, design review, design notes, layout pictures, the corner-crossing and record configurations |
