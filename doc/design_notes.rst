@@ -612,8 +612,13 @@ points each, so firing no sooner than the dead time after the last event
 took the counting frame only from 33,349 to 26,839 points.  The second
 frame, which had its own calibration in the frame testbench, now follows a
 longer read in the nominal channel run (2,582 and 7,093 points), and the
-corner runs stop after a short read.  The frame testbench, about 160,000
-time points with its calibration, is gone.
+corner runs stop after a short read.  The frame testbench, which repeated
+the calibration and took 26.6 minutes in the sign-off run of b8a61ae, as
+long as a channel corner, is gone.
+
+Between calibration and counting the channel takes 3.5 accepted points a
+nanosecond, which the largest step and the clock edges account for, so no
+block switches while it is meant to be idle.
 
 8.2 Rejected time points
 ------------------------

@@ -59,23 +59,30 @@ counters and both followers simulated from their extracted layouts and
 every other block as its schematic.  The run ended SIGNOFF OPEN: every
 failing row is on `signoff/pending` with its three recorded attempts.
 
-| Row | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| bin errors, whole channel (`channel.bin_errors`) | 0 | 0 | 0 | 0 | met |
-| calibrated step (`channel.step_mv`) | 5.76 to 6.24 mV | 5.991 | 5.938 | 6.050 | met |
-| DNL over 64 counts (`channel.dnl_lsb`) | ±0.5 LSB | 0.0066 | 0.0056 | 0.0044 | met |
-| idle current (`channel.idle_ua`) | 20 µA at typical | 14.4 | | | met |
-| trim resolution (`trim.lsb_pct`) | ≤ 1.2 % | 1.15 | 1.14 | 1.15 | met |
-| bin boundary, 30 samples (`boundary.offset_ps`) | σ ≤ 16.7 ps | σ 13.2 | | | met |
-| bin matching, 30 samples (`matching.step_diff_pct`) | \|mean\| + 3σ ≤ 5 % | 3.96 | | | met |
-| hold droop over 20 µs (`droop.droop_lsb`) | 0.5 LSB at fast_hot | | | 0.031 | met |
-| energy per event (`energy.event_pj`) | 1.0 pJ at typical | 1.055 | | | not met, pending |
-| Vs buffer phase margin (`vs_buffer.phase_margin_deg`) | ≥ 60° | 74.9 | 77.1 | 73.0 | met |
-| model against transistors (`model.step_error_pct`) | ±2 % | 0.022 | 0.030 | -0.066 | met |
-| INL over 128 counts, model (`model.inl_lsb`) | ±1 LSB | 0.040 | 0.041 | 0.039 | stretch, met |
-| search against its reference (`logic.mismatches`, `logic.searches`) | 0, ≥ 64 | 0, 64 | | | met |
-| unknown outputs after reset, Icarus (`logic.unknown_outputs`) | 0 | 0 | | | met |
-| flow: violations, setup and hold slack, derate | 0, ≥ 0, ≥ 0 ns, ≥ 5 % | 0, 2.985, 0.185 ns, 5 % | | | met |
+| Row | Limit | Source | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| bin errors, whole channel (`channel.bin_errors`) | 0 | extracted core | @@ | @@ | @@ | met |
+| calibrated step (`channel.step_mv`) | 5.76 to 6.24 mV | extracted core | @@ | @@ | @@ | met |
+| DNL over 64 counts (`channel.dnl_lsb`) | ±0.5 LSB | extracted core | @@ | @@ | @@ | met |
+| idle current (`channel.idle_ua`) | 20 µA at typical | extracted core | @@ | | | met |
+| read kick, early and late bin (`channel.read_kick_mv`, `read_kick_late_mv`) | reported | extracted core | @@ | | | reported |
+| trim resolution (`trim.lsb_pct`) | ≤ 1.2 % | extracted core | @@ | @@ | @@ | met |
+| bin boundary, 30 samples (`boundary.offset_ps`) | σ ≤ 16.7 ps | extracted core | @@ | | | met |
+| bin matching, 30 samples (`matching.step_diff_pct`) | \|mean\| + 3σ ≤ 5 % | extracted core | @@ | | | met |
+| hold droop over 20 µs (`droop.droop_lsb`) | 0.5 LSB at fast_hot | extracted core | | | @@ | met |
+| energy per event (`energy.event_pj`) | 1.0 pJ at typical | extracted core | @@ | | | not met, pending |
+| Vs buffer phase margin (`vs_buffer.phase_margin_deg`) | ≥ 60° | extracted core | @@ | @@ | @@ | met |
+| model against transistors (`model.step_error_pct`) | ±2 % | model | @@ | @@ | @@ | met |
+| INL over 128 counts, model (`model.inl_lsb`) | ±1 LSB | model | @@ | @@ | @@ | stretch, met |
+| search against its reference (`logic.mismatches`, `logic.searches`) | 0, ≥ 64 | RTL | @@ | | | met |
+| unknown outputs after reset, Icarus (`logic.unknown_outputs`) | 0 | RTL | @@ | | | met |
+| flow: violations, setup and hold slack, derate | 0, ≥ 0, ≥ 0 ns, ≥ 5 % | routed logic | @@ | | | met |
+
+In the source column, *extracted core* means the channel or slice with
+the latch, both counters and both followers simulated from their extracted
+layouts and every other block as its schematic, *model* the Python model
+with its parameters from block runs at the same corner, *RTL* the search
+logic in Icarus, and *routed logic* the search after the kit's stock flow.
 
 The design review keeps the findings and the runs that cover them, the
 drawn blocks, the convergence table, the corner-crossing and one-off runs,
