@@ -194,9 +194,15 @@ corner.  The search clock then stops, so the channel has
 no digital activity while counting.
 
 For a read, read is raised at the end of the count window.  It blocks new
-events and biases the followers, which settle within 1 mV in 415 ns at
-fast_hot into 500 fF.  The bins hold for 20 µs with 0.031 LSB of droop at
-fast_hot.  A new frame is a reset with cal_start low, which keeps the trim.
+events and biases the followers, which settle within 1 mV in @@SETTLE@@ ns at
+fast_hot into 500 fF.  As a follower's sink turns on, its input device
+draws its channel charge from the floating bin, so raising read lowers
+both bins once, by more in a fuller bin.  In the nominal channel run this
+read kick is @@KICK@@ mV in the early bin (64 counts) and @@KICKL@@ mV in the late bin
+(6 counts), and the early output then moves by @@DRIFT@@ mV over the rest
+of a 620 ns read with the SPAD firing.  The bins hold for 20 µs with
+@@DROOP@@ LSB of droop at fast_hot.  A new frame is a reset with cal_start low,
+which keeps the trim.
 
 7. Model
 ========

@@ -716,5 +716,9 @@ old follower the early bin, 64 counts down, fell 1.21 mV and the late bin,
 2 um, which halves its channel charge: on a floating 700 fF bin at 3.0 V
 the kick went from 1.040, 1.000 and 1.123 mV to 0.562, 0.540 and 0.607 mV
 at typical, slow_cold and fast_hot (extracted follower), and the
-follower settles 18 to 20 ns later (392, 371 and 437 ns).
+follower settles 18 to 20 ns later (392, 371 and 437 ns).  In the nominal
+channel run the kick is now 0.648 mV in the early bin and 0.435 mV in the
+late bin.  The early output moves by 0.46 mV between 450 ns and 620 ns
+after read rises, against 0.21 mV with the old follower, because the
+narrower device settles more slowly from its floating level.
 

@@ -342,7 +342,8 @@ the latch configuration's fault check finds it by LVS.
 
 ``make convergence`` runs each testbench at typical as committed and again
 with its largest time step halved and its reltol divided by three, and
-compares every figure that a row judges.  A figure is converged when the
+compares every figure that a row judges.  The channel is also run as
+committed and refined with its code pins tied to code 33.  A figure is converged when the
 two differ by less than a tenth of its row's tolerance: 0.3 % for a step,
 1 ps for the bin boundary, and otherwise a tenth of the row's half window
 or of a one-sided limit.  A testbench whose rows are all mismatch rows is
@@ -397,13 +398,6 @@ The figures, both values and the verdict are listed below.
      - 0.07
      - converged
      - ab07c30
-   * - follower.settle_ns
-     - 374.076
-     - 374.118
-     - +0.042
-     - 100
-     - converged
-     - ab07c30
    * - receiver.delay_ns
      - 1.68687
      - 1.68668
@@ -446,265 +440,6 @@ The figures, both values and the verdict are listed below.
      - 6
      - converged
      - ab07c30
-   * - comparator.kick_mv
-     - 0.037
-     - 0.037
-     - +0
-     - 0.02
-     - converged
-     - ab07c30
-   * - comparator.trip_error_mv
-     - -0.0015
-     - 2.04628e-14
-     - +0.0015
-     - 0.1
-     - converged
-     - ab07c30
-   * - comparator_offset.trip_error_mv (sample 1)
-     - 1.22
-     - 1.22
-     - +0
-     - 0.1
-     - converged
-     - ab07c30
-   * - droop.droop_lsb
-     - 0.0173333
-     - 0.0173333
-     - +0
-     - 0.05
-     - converged
-     - ab07c30
-   * - crossing.split_events
-     - 0
-     - 0
-     - +0
-     - 0
-     - converged
-     - ab07c30
-   * - trim.lsb_pct
-     - 1.12685
-     - 1.11833
-     - -0.00852
-     - 0.12
-     - converged
-     - 8f2f4d9
-   * - trim.monotonic
-     - 1
-     - 1
-     - +0
-     - 0.1
-     - converged
-     - 8f2f4d9
-   * - trim.span_down_pct
-     - 35.4553
-     - 35.6324
-     - +0.177
-     - 3
-     - converged
-     - 8f2f4d9
-   * - trim.span_up_pct
-     - 35.776
-     - 35.3329
-     - -0.443
-     - 3
-     - converged
-     - 8f2f4d9
-   * - matching.extra_events (sample 1)
-     - 0
-     - 0
-     - +0
-     - 0
-     - converged
-     - 8f2f4d9
-   * - matching.step_diff_pct (sample 1)
-     - -0.600208
-     - -0.582675
-     - +0.0175
-     - 0.5
-     - converged
-     - 8f2f4d9
-   * - boundary.offset_ps (sample 1)
-     - -591.8
-     - -595.7
-     - -3.9
-     - 1
-     - not converged
-     - ab07c30
-   * - boundary.offset_ps (sample 1), 10 steps
-     - -590.33
-     - -594.24
-     - -3.91
-     - 1
-     - not converged
-     - 0928094
-   * - rate.isolated_step_mv
-     - 5.84073
-     - 5.86343
-     - +0.0227
-     - 0.0175
-     - not converged
-     - 625573f
-   * - rate.burst_error_pct
-     - -0.17462
-     - -0.0912389
-     - +0.0834
-     - 0.05
-     - not converged
-     - 625573f
-   * - rate.poisson_error_pct
-     - 0.00593378
-     - -0.0609679
-     - -0.0669
-     - 0.05
-     - not converged
-     - 625573f
-   * - channel.code
-     - 35
-     - 34
-     - -1
-     - 0
-     - not converged
-     - f060da9
-   * - channel.step_mv
-     - 5.9943
-     - 5.94446
-     - -0.0498
-     - 0.018
-     - not converged
-     - f060da9
-   * - channel.step_pretrim_mv
-     - 5.78941
-     - 5.80634
-     - +0.0169
-     - 0.0174
-     - converged
-     - f060da9
-   * - channel.dnl_lsb
-     - 0.00607607
-     - 0.00486782
-     - -0.00121
-     - 0.05
-     - converged
-     - f060da9
-   * - channel.bin_errors
-     - 0
-     - 0
-     - +0
-     - 0
-     - converged
-     - f060da9
-   * - boundary.offset_ps, sigma of 30 samples
-     - 13.1649
-     - 13.2433
-     - +0.078
-     - 1.67
-     - converged
-     - 643e113
-   * - boundary.offset_ps, mean of 30 samples (stretch)
-     - -590.886
-     - -594.791
-     - -3.91
-     - 
-     - reported
-     - 643e113
-   * - rate.isolated_step_mv at reltol 1e-4
-     - 6.00063
-     - 6.00774
-     - +0.00711
-     - 0.018
-     - converged
-     - ab9a3f3
-   * - rate.burst_error_pct at reltol 1e-4
-     - -0.00427605
-     - -0.0295059
-     - -0.0252
-     - 0.05
-     - converged
-     - ab9a3f3
-   * - rate.poisson_error_pct at reltol 1e-4
-     - -0.0268339
-     - -0.0414141
-     - -0.0146
-     - 0.05
-     - converged
-     - ab9a3f3
-   * - model.step_error_pct
-     - 0.0225
-     - 0.0478
-     - +0.0253
-     - 0.2
-     - converged
-     - ab9a3f3
-   * - model.late_mismatch_pct
-     - 0.0395636
-     - 0.0191133
-     - -0.0205
-     - 0.08
-     - converged
-     - ab9a3f3
-   * - model.inl_lsb (stretch)
-     - 0.0398022
-     - 0.039633
-     - -0.000169
-     - 
-     - reported
-     - ab9a3f3
-   * - model.code_model
-     - 32
-     - 32
-     - +0
-     - 
-     - reported
-     - ab9a3f3
-   * - model.burst_error_pct
-     - -0.183109
-     - 0.00998866
-     - +0.193
-     - 
-     - reported
-     - ab9a3f3
-   * - trim.lsb_pct, sweep on the sparse solver
-     - 1.14702
-     - 1.14225
-     - -0.00477
-     - 0.12
-     - converged
-     - b223729
-   * - trim.span_down_pct, sweep on the sparse solver
-     - 35.1754
-     - 35.2537
-     - +0.0783
-     - 3
-     - converged
-     - b223729
-   * - trim.span_up_pct, sweep on the sparse solver
-     - 35.1294
-     - 34.8621
-     - -0.267
-     - 3
-     - converged
-     - b223729
-   * - energy.event_pj
-     - 1.14118
-     - 1.1643
-     - +0.0231
-     - 0.1
-     - converged
-     - 64ddc93
-   * - frontend.width_ns
-     - 2.3405
-     - 2.334
-     - -0.0065
-     - 0.05
-     - converged
-     - 69d71c9
-   * - frontend.extra_events
-     - 0
-     - 0
-     - +0
-     - 0
-     - converged
-     - 69d71c9
    * - latch.resolve_ns
      - 1.26211
      - 1.26185
@@ -712,25 +447,333 @@ The figures, both values and the verdict are listed below.
      - 0.1
      - converged
      - 625573f
+   * - channel.bin_errors
+     - 0
+     - 0
+     - +0
+     - 0
+     - converged
+     - fe249f2
+   * - channel.code_change
+     - 0
+     - 0
+     - +0
+     - 0
+     - converged
+     - fe249f2
+   * - channel.dnl_lsb
+     - 0.00617562
+     - 0.0050188
+     - -0.00116
+     - 0.05
+     - reported (codes apart)
+     - fe249f2
+   * - channel.frame2_step_mv
+     - 5.98949
+     - 5.93873
+     - -0.0508
+     - 0.024
+     - reported (codes apart)
+     - fe249f2
+   * - channel.idle_ua
+     - 14.3747
+     - 14.3716
+     - -0.0031
+     - 2
+     - converged
+     - fe249f2
+   * - channel.late_at_done_mv
+     - -0.001
+     - -0.001
+     - +0
+     - 0.1
+     - converged
+     - fe249f2
+   * - channel.read_drift_mv
+     - 0.462
+     - 0.436
+     - -0.026
+     - 0.1
+     - converged
+     - fe249f2
+   * - channel.step_mv
+     - 6.00078
+     - 5.95052
+     - -0.0503
+     - 0.018
+     - reported (codes apart)
+     - fe249f2
+   * - channel.step_pretrim_mv
+     - 5.92072
+     - 5.93791
+     - +0.0172
+     - 0.01776
+     - converged
+     - fe249f2
+   * - channel.code
+     - 33
+     - 32
+     - -1
+     - 1
+     - converged (trial 6 margin -0.507 mV, shift +0.571 mV)
+     - fe249f2
+   * - channel.trial_fall_mv_6 margin
+     - -0.507
+     - 0.064
+     - +0.571
+     - 
+     - reported
+     - fe249f2
+   * - channel.bin_errors (code 33 forced)
+     - 0
+     - 0
+     - +0
+     - 0
+     - converged
+     - fe249f2
+   * - channel.code_change (code 33 forced)
+     - 0
+     - 0
+     - +0
+     - 0
+     - converged
+     - fe249f2
+   * - channel.dnl_lsb (code 33 forced)
+     - 0.00620154
+     - 0.00495718
+     - -0.00124
+     - 0.05
+     - converged
+     - fe249f2
+   * - channel.frame2_step_mv (code 33 forced)
+     - 5.98966
+     - 6.00553
+     - +0.0159
+     - 0.024
+     - converged
+     - fe249f2
+   * - channel.idle_ua (code 33 forced)
+     - 14.3751
+     - 14.3716
+     - -0.0035
+     - 2
+     - converged
+     - fe249f2
+   * - channel.late_at_done_mv (code 33 forced)
+     - -0.001
+     - -0.001
+     - +0
+     - 0.1
+     - converged
+     - fe249f2
+   * - channel.read_drift_mv (code 33 forced)
+     - 0.464
+     - 0.473
+     - +0.009
+     - 0.1
+     - converged
+     - fe249f2
+   * - channel.step_mv (code 33 forced)
+     - 6.00092
+     - 6.01733
+     - +0.0164
+     - 0.018
+     - converged
+     - fe249f2
+   * - channel.step_pretrim_mv (code 33 forced)
+     - 5.98428
+     - 6.00203
+     - +0.0178
+     - 0.01795
+     - converged
+     - fe249f2
+   * - rate.burst_error_pct
+     - -0.00594777
+     - -0.0313308
+     - -0.0254
+     - 0.05
+     - converged
+     - fe249f2
+   * - rate.burst_step_mv
+     - 5.95344
+     - 5.95887
+     - +0.00543
+     - 0.01786
+     - converged
+     - fe249f2
+   * - rate.isolated_step_mv
+     - 5.9538
+     - 5.96074
+     - +0.00694
+     - 0.01786
+     - converged
+     - fe249f2
+   * - rate.poisson_error_pct
+     - -0.0522879
+     - -0.0427162
+     - +0.00957
+     - 0.05
+     - converged
+     - fe249f2
+   * - rate.poisson_step_mv
+     - 5.95068
+     - 5.95819
+     - +0.00751
+     - 0.01785
+     - converged
+     - fe249f2
+   * - frontend.extra_events
+     - 0
+     - 0
+     - +0
+     - 0
+     - converged
+     - 8c0d7fc
+   * - frontend.missing_events
+     - 0
+     - 0
+     - +0
+     - 0
+     - converged
+     - 8c0d7fc
+   * - frontend.width_ns
+     - 2.33036
+     - 2.33356
+     - +0.0032
+     - 0.05
+     - converged
+     - 8c0d7fc
+   * - crossing.split_events
+     - 0
+     - 0
+     - +0
+     - 0
+     - converged
+     - 8c0d7fc
+   * - comparator_offset.trip_error_mv (sample 1)
+     - 1.32284
+     - 1.32491
+     - +0.00207
+     - 0.1
+     - converged
+     - fe249f2
+   * - comparator.kick_mv
+     - 0.037
+     - 0.038
+     - +0.001
+     - 0.02
+     - converged
+     - fe249f2
+   * - comparator.trip_error_mv
+     - 0.0829532
+     - 0.0874179
+     - +0.00446
+     - 0.1
+     - converged
+     - fe249f2
+   * - matching.extra_events (sample 1)
+     - 0
+     - 0
+     - +0
+     - 0
+     - converged
+     - 2694d05
+   * - matching.step_diff_pct (sample 1)
+     - 0.723922
+     - 0.697865
+     - -0.0261
+     - 0.5
+     - converged
+     - 2694d05
+   * - boundary.offset_ps (sample 1)
+     - -608.89
+     - -608.89
+     - +0
+     - 1
+     - converged
+     - 5071398
+   * - trim.lsb_pct
+     - 1.13829
+     - 1.1331
+     - -0.00519
+     - 0.12
+     - converged
+     - 2694d05
+   * - trim.monotonic
+     - 1
+     - 1
+     - +0
+     - 0.1
+     - converged
+     - 2694d05
+   * - trim.span_down_pct
+     - 35.1771
+     - 35.2576
+     - +0.0805
+     - 3
+     - converged
+     - 2694d05
+   * - trim.span_up_pct
+     - 35.135
+     - 34.8545
+     - -0.28
+     - 3
+     - converged
+     - 2694d05
+   * - energy.event_pj
+     - 1.05469
+     - 1.05288
+     - -0.00181
+     - 0.1
+     - converged
+     - 2694d05
+   * - droop.droop_lsb
+     - 0.017
+     - 0.0171667
+     - +0.000167
+     - 0.05
+     - converged
+     - 2694d05
+   * - follower.settle_ns
+     - 392.076
+     - 393.117
+     - +1.04
+     - 100
+     - converged
+     - 50effec
+   * - model.late_mismatch_pct
+     - 0.0395756
+     - 0.0190965
+     - -0.0205
+     - 0.08
+     - converged
+     - 50effec
+   * - model.step_error_pct
+     - 0.0238
+     - 0.0547
+     - +0.0309
+     - 0.2
+     - converged
+     - 50effec
 
-The rate testbench's steps moved by 0.39 % between reltol 3e-4 and 1e-4,
-and its burst and Poisson errors by 0.08 and 0.07 % against 0.05 %, so it
-now runs at reltol 1e-4, where its figures are converged (rows marked
-"at reltol 1e-4", run on the working tree of ab9a3f3 before its commit).
-The boundary testbench's offset moved by 3.9 ps with half the largest step
-(design notes 6.8), but it moves every sample alike: over all 30 samples
-the row's sigma moved by 0.08 ps against 1.67 ps, so the row is converged
-and only its reported mean is not.  The model bench refines its own decks
-(``--refine``); its judged figures are converged, and its 50 MHz burst
-error, which is printed but not judged, is not (design notes 7.3).
+Rows marked "reported (codes apart)" are the channel's figures that
+follow from its calibrated code, which a refinement can move by one
+(R28).  The channel calibrated to code 33 as committed and 32 refined: the
+sixth trial, which tested code 33 in both runs, saw the early bin fall by
+191.493 mV and 192.064 mV, so it lay 0.507 mV from 192 mV and the
+refinement moved it by 0.571 mV.  Its continuous figures converged: the
+step before trim moved by 0.29 %, and with both runs forced to code 33 the
+calibrated step moved by 0.27 % and the second frame's step by 0.27 %,
+each within the 0.3 % allowed.  Both steps lie close to that limit, so
+any change of the channel's schedule or solver must run this pair again.
 
-One testbench is not converged.  The channel's calibration settled one
-code lower in the refined run (34 against 35), which moves the step by one
-code's 1.1 %; the step before trim moved by 0.29 %.  A search decides each
-bit on a fall that may lie within 0.3 % of 192 mV, so its result can flip
-under any perturbation of that size, and the calibrated step of a 6-bit
-search cannot be converged closer than a code.  It stays open in the
-pending list.
+The rate testbench runs at reltol 1e-4, because at 3e-4 its steps moved by
+0.39 % and its errors by 0.08 and 0.07 % against the 0.05 % allowed.  The
+boundary testbench's offset no longer moves with the time step (design
+notes 8.4), and its ten-step bisection ends on a bracket under 1 ps.  The
+model bench refines its own decks (``--refine``).  Its judged figures are
+converged, and its 50 MHz burst error, which is printed but not judged, is
+not (design notes 7.3).
 
 
 6. Corner crossings
@@ -1028,7 +1071,10 @@ that cover them are listed below.
        trim and the step of both runs forced to one code.  Their codes may
        differ by one where the trial that decided apart lay within the
        refinement's shift of 192 mV, and the table gives that margin.
-     - ``make convergence`` on the channel (section 5): @@R28@@
+     - ``make convergence`` on the channel (section 5): codes 33 and 32, the
+       sixth trial 0.507 mV from 192 mV against a shift of 0.571 mV; step
+       before trim 0.29 % apart and step at the forced code 33 0.27 %
+       apart, within 0.3 %, converged.
    * - R29
      - Clean-clone sign-off runs took 143 to 201.5 CPU-minutes on quiet
        days and 332 on a loaded one, against the 120 CPU-minutes that a
