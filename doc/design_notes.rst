@@ -702,7 +702,9 @@ counted 5.985 to 5.991 mV.  Every wire that a bin sees now sits in one
 subcircuit, ``bin_wires`` in the photon path, and every testbench that
 holds the bins includes it.  The boundary testbench also lacked the event
 and discharge wires of the photon path and now simulates the photon path
-itself, which moves its mean offset from -597.8 to about -609 ps.
+itself, which moves its mean offset from -597.8 to about -609 ps.  The
+trim testbench now counts 6.0025 mV at code 33 where the whole channel
+counts 6.001 mV.
 
 8.9 Read kick
 -------------

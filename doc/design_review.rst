@@ -325,9 +325,9 @@ listed below.
      - counter_pedestal -0.033, -0.015, -0.056 mV, met
    * - follower
      - 121.0 um2
-     - 16.2 fF
+     - 16.0 fF
      - clean, match
-     - follower_settling 374, 351, 417 ns, met
+     - follower_settling 392, 371, 437 ns, met
 
 The input pair of the latch is four identical units a side in one
 orientation with a dummy at each end, and its two halves are mirrored.  M1
@@ -826,139 +826,268 @@ CI.  Their results are listed below.
 8. Runs
 =======
 
-Every figure of sections 1 to 4 and 9 comes from ``.ci/run`` on a clean
-clone of revision b8a61ae, beside the shared folder and with an empty home
+The figures of sections 8 and 10 come from ``.ci/run`` on a clean clone
+of revision 50effec, beside the shared folder and with an empty home
 folder, on the 8-core development machine, unless another run is named.
 It ended SIGNOFF OPEN for the channel and the latch and SIGNOFF PASS for
 the counter and the follower.  Every failing row is on the pending list,
 the rows out of reach name their three records, and the four planted
-faults were caught.  Runs of revisions ab9a3f3 and 5d2c8f6 the same way
-gave the same figures but for the trim resolution at fast_hot (1.188 %
-before design notes 4.10); the ab9a3f3 run read the records of the rows
-out of reach as text where the sign-off wants files, and reported them as
-errors under the pending rows.
+faults were caught.  Sections 1 to 4 and 9 quote the same kind of run on
+revision b8a61ae, before the testbenches and the follower of section 10
+changed.  In the 50effec run the channel calibrated to codes 33, 35 and 27
+at typical, slow_cold and fast_hot and counted 6.001, 5.949 and 5.993 mV
+(5.991, 5.938 and 6.050 mV at codes 33, 35 and 28 in the b8a61ae run), and
+the rows that the README and the datasheet list are those of the 50effec
+run.
 
-The whole ``.ci/run`` took about 39 minutes and 201.5 CPU-minutes (199.5
-user, 2.0 system, from the shell's own count), 1.5 over the 200
-CPU-minutes that a 2-core CI machine allows.  The same testbenches took
-153 CPU-minutes in the 5d2c8f6 run and 178 in the ab9a3f3 run, with the
-trim testbench's slower KLU sweep in both, and 165.7 in a run of 9400bc1,
-whose code is that of b8a61ae.  The machine's speed moved each run by up
-to a third (the channel took 18.8 and 27.4 minutes a corner with the same
-netlists), so the budget is kept only on the faster passes.  It stays an
-open item on the pending list.  The time of each testbench in the
-b8a61ae run is listed below, from the start of each run to its log's last
-line: each run is one ngspice thread, so the figure is close to its CPU
-time where the run did not wait for a core.
+That run took 59 minutes and 237 CPU-minutes (235.2 user, 1.9 system, from
+the shell's own count) against the 120 CPU-minutes of a 2-core CI machine.
+The channel's four convergence runs shared the machine with it for its
+first 45 minutes.  @@QUIET@@  The time of each testbench in the 50effec
+run is listed below, from the start of each run to its log's last line,
+with the time points (rejected ones included) and Newton iterations that
+its runs' ``rusage all`` blocks report.  Each run is one ngspice thread,
+so its minutes are close to its CPU time where it did not wait for a
+core, but they move with the machine's speed and load, and the counts do
+not.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 25 25
+   :widths: 28 8 14 14 18 18
 
    * - Testbench
      - Runs
      - Minutes in all
      - Minutes a run
+     - Time points
+     - Newton iterations
    * - counter/counter
      - 3
-     - 0.7
-     - 0.23
+     - 1.0
+     - 0.33
+     - 216,541
+     - 596,492
    * - follower/follower
-     - 3
-     - 0.0
-     - 0.01
-   * - latch/latch
-     - 3
-     - 0.3
-     - 0.11
-   * - todrik/bias
-     - 3
-     - 0.0
-     - 0.01
-   * - todrik/boundary
-     - 30
-     - 8.6
-     - 0.29
-   * - todrik/channel
-     - 3
-     - 82.1
-     - 27.35
-   * - todrik/comparator
-     - 3
-     - 1.7
-     - 0.56
-   * - todrik/comparator_offset
-     - 30
-     - 16.1
-     - 0.54
-   * - todrik/counter
-     - 3
-     - 0.7
-     - 0.22
-   * - todrik/crossing
-     - 3
-     - 5.7
-     - 1.88
-   * - todrik/droop
-     - 1
-     - 0.3
-     - 0.28
-   * - todrik/energy
-     - 1
-     - 1.3
-     - 1.31
-   * - todrik/flow
-     - 1
-     - 2.4
-     - 2.38
-   * - todrik/follower
-     - 3
-     - 0.0
-     - 0.01
-   * - todrik/frame
-     - 1
-     - 26.6
-     - 26.56
-   * - todrik/frontend
-     - 33
-     - 8.7
-     - 0.26
-   * - todrik/level_up
      - 3
      - 0.1
      - 0.02
+     - 4,636
+     - 9,933
+   * - latch/latch
+     - 3
+     - 0.5
+     - 0.17
+     - 28,626
+     - 68,338
+   * - todrik/bias
+     - 3
+     - 0.1
+     - 0.02
+     - 3,088
+     - 6,345
+   * - todrik/boundary
+     - 30
+     - 11.9
+     - 0.40
+     - 169,989
+     - 588,505
+   * - todrik/channel
+     - 3
+     - 153.2
+     - 51.06
+     - 460,899
+     - 1,705,020
+   * - todrik/comparator
+     - 3
+     - 1.2
+     - 0.41
+     - 25,351
+     - 65,988
+   * - todrik/comparator_offset
+     - 30
+     - 5.2
+     - 0.17
+     - 68,040
+     - 227,447
+   * - todrik/counter
+     - 3
+     - 1.3
+     - 0.42
+     - 216,541
+     - 596,492
+   * - todrik/crossing
+     - 3
+     - 12.9
+     - 4.31
+     - 52,125
+     - 168,534
+   * - todrik/droop
+     - 1
+     - 1.1
+     - 1.10
+     - 8,923
+     - 27,321
+   * - todrik/energy
+     - 1
+     - 3.9
+     - 3.91
+     - 14,906
+     - 47,200
+   * - todrik/flow
+     - 1
+     - 5.6
+     - 5.57
+     - no ngspice
+     - 
+   * - todrik/follower
+     - 3
+     - 0.0
+     - 0.02
+     - 4,646
+     - 10,377
+   * - todrik/frontend
+     - 33
+     - 10.9
+     - 0.33
+     - 236,181
+     - 599,758
+   * - todrik/level_up
+     - 3
+     - 0.1
+     - 0.03
+     - 30,060
+     - 62,305
    * - todrik/logic
      - 1
      - 0.0
-     - 0.01
+     - 0.04
+     - no ngspice
+     - 
    * - todrik/matching
      - 30
-     - 15.5
-     - 0.52
+     - 22.1
+     - 0.74
+     - 49,829
+     - 193,656
    * - todrik/model
      - 3
-     - 5.3
-     - 1.77
+     - 13.4
+     - 4.48
+     - 33,871
+     - 130,047
    * - todrik/rate
      - 3
-     - 15.4
-     - 5.12
+     - 29.0
+     - 9.65
+     - 88,351
+     - 310,577
    * - todrik/receiver
      - 3
      - 0.1
      - 0.02
+     - 14,665
+     - 33,997
    * - todrik/trim
      - 3
-     - 2.4
-     - 0.79
+     - 7.9
+     - 2.64
+     - 17,000
+     - 71,833
    * - todrik/vs_buffer
      - 3
-     - 1.6
-     - 0.52
+     - 5.7
+     - 1.89
+     - 28,122
+     - 89,128
    * - all testbenches
      - 
-     - 195.3
+     - 287.1
      - 
+     - 1,772,390
+     - 5,609,293
+
+The channel's three runs take 26 % of the time points but 117 of the 213
+minutes spent loading device models, because the channel's matrix has
+3,395 equations.  The accepted points of the nominal run are split by
+phase below (channel testbench, same run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Phase
+     - Accepted points
+     - Simulated time
+   * - reset and warm-up
+     - 2,316
+     - 0 to 0.32 us
+   * - each calibration trial
+     - 12,663 to 13,563 (77,239 in six)
+     - 0.8 us each
+   * - end of calibration and idle window
+     - 1,799
+     - 5.22 to 5.75 us
+   * - first frame: 75 events
+     - 26,794
+     - 5.75 to 8.96 us
+   * - read (620 ns, the corners 150 ns)
+     - 2,580
+     - 8.96 to 9.58 us
+   * - frame reset and second frame, nominal run only
+     - 7,110
+     - 9.58 to 10.46 us
+
+The run also rejected 43,007 time points (27 %), which cost Newton
+iterations like accepted ones (design notes 8.2).  Calibration is two
+thirds of every channel run: 192 injects at about 400 time points each,
+which the search's six trials of 32 injects need at every corner.  The
+per-run counts of the testbenches changed for the sign-off time are
+listed below, before and after (typical, or one mismatch sample).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Testbench
+     - Time points before
+     - Time points after
+     - Change
+   * - channel, nominal run
+     - 158,018
+     - 160,845 with the second frame and long read
+     - the frame testbench, a second calibration, is gone
+   * - rate
+     - 34,878
+     - 29,490
+     - 4 isolated and 10 Poisson events instead of 6 and 16
+   * - frontend
+     - 14,722
+     - 7,163
+     - 
+   * - crossing
+     - 31,879
+     - 17,514
+     - 
+   * - comparator
+     - 26,114
+     - 7,421
+     - 
+   * - comparator_offset, a sample
+     - 19,570
+     - 2,268
+     - 
+   * - matching, a sample
+     - 3,666
+     - 1,661
+     - 
+   * - boundary, a sample
+     - 12,027
+     - 5,666
+     - one ngspice session instead of eight
+
+The "before" figures are the committed testbenches of revision 00a47aa
+run with ``rusage all`` added and the bin wires of R34, except the rate testbench, which was
+counted with the schedule that fires no sooner than the dead time.
 
 
 9. Model, search logic and flow
@@ -1099,7 +1228,8 @@ that cover them are listed below.
        the photon path, which every testbench that holds the bins
        includes (design notes 8.8).
      - Trim testbench at typical: 6.0025 mV at code 33 (5.934 mV at code
-       32), against the channel's 5.991 mV at code 33 (0.19 %); @@R34@@
+       32), against the channel's 6.001 mV at code 33, 0.03 % apart
+       (section 8 run).
    * - R35
      - Raising read pulled both bins down by 0.8 to 1.2 mV while the
        followers settled, and the read drift was measured only after it.
@@ -1107,4 +1237,6 @@ that cover them are listed below.
      - The nominal channel run reports the kick of each bin, and the
        follower's input device is 1 um wide instead of 2 um, which halves
        its channel charge (design notes 8.9).
-     - @@R35@@
+     - channel.read_kick_mv 0.648 mV and read_kick_late_mv 0.435 mV at
+       typical (1.209 and 0.808 mV with the old follower), read_drift_mv
+       0.462 mV (section 8 run); follower_settling 392, 371 and 437 ns.

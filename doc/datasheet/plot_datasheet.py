@@ -36,7 +36,7 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
 TRIM_LINE = re.compile(r"^# code\s+(\d+): Vs\s+[-0-9.]+ mV, step ([0-9.]+) mV", re.M)
-BOUNDARY_LINE = re.compile(r"^run \d+ at ([-0-9.]+) ps: early ([-0-9.]+) mV, late ([-0-9.]+) mV",
+BOUNDARY_LINE = re.compile(r"^step at ([-0-9.]+) ps: early ([-0-9.]+) mV, late ([-0-9.]+) mV",
                            re.M)
 
 

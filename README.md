@@ -54,29 +54,28 @@ at the three corners with its source and status, the model with its
 parameters, the timing of calibration and read, the search logic's checks
 and the curves.  The main rows are summarised below.  They come from
 `signoff run signoff/todrik.toml`, the check that CI makes, run by
-`.ci/run` on a clean clone of revision b8a61ae, with the latch, both
-counters and both followers simulated from their extracted layouts and
-every other block as its schematic.  The run ended SIGNOFF OPEN: every
-failing row is on `signoff/pending` with its three recorded attempts.
+`.ci/run` on a clean clone of revision 50effec.  The run ended SIGNOFF
+OPEN: every failing row is on `signoff/pending` with its three recorded
+attempts.
 
 | Row | Limit | Source | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| bin errors, whole channel (`channel.bin_errors`) | 0 | extracted core | @@ | @@ | @@ | met |
-| calibrated step (`channel.step_mv`) | 5.76 to 6.24 mV | extracted core | @@ | @@ | @@ | met |
-| DNL over 64 counts (`channel.dnl_lsb`) | ±0.5 LSB | extracted core | @@ | @@ | @@ | met |
-| idle current (`channel.idle_ua`) | 20 µA at typical | extracted core | @@ | | | met |
-| read kick, early and late bin (`channel.read_kick_mv`, `read_kick_late_mv`) | reported | extracted core | @@ | | | reported |
-| trim resolution (`trim.lsb_pct`) | ≤ 1.2 % | extracted core | @@ | @@ | @@ | met |
-| bin boundary, 30 samples (`boundary.offset_ps`) | σ ≤ 16.7 ps | extracted core | @@ | | | met |
-| bin matching, 30 samples (`matching.step_diff_pct`) | \|mean\| + 3σ ≤ 5 % | extracted core | @@ | | | met |
-| hold droop over 20 µs (`droop.droop_lsb`) | 0.5 LSB at fast_hot | extracted core | | | @@ | met |
-| energy per event (`energy.event_pj`) | 1.0 pJ at typical | extracted core | @@ | | | not met, pending |
-| Vs buffer phase margin (`vs_buffer.phase_margin_deg`) | ≥ 60° | extracted core | @@ | @@ | @@ | met |
-| model against transistors (`model.step_error_pct`) | ±2 % | model | @@ | @@ | @@ | met |
-| INL over 128 counts, model (`model.inl_lsb`) | ±1 LSB | model | @@ | @@ | @@ | stretch, met |
-| search against its reference (`logic.mismatches`, `logic.searches`) | 0, ≥ 64 | RTL | @@ | | | met |
-| unknown outputs after reset, Icarus (`logic.unknown_outputs`) | 0 | RTL | @@ | | | met |
-| flow: violations, setup and hold slack, derate | 0, ≥ 0, ≥ 0 ns, ≥ 5 % | routed logic | @@ | | | met |
+| bin errors, whole channel (`channel.bin_errors`) | 0 | extracted core | 0 | 0 | 0 | met |
+| calibrated step (`channel.step_mv`) | 5.76 to 6.24 mV | extracted core | 6.001 | 5.949 | 5.993 | met |
+| DNL over 64 counts (`channel.dnl_lsb`) | ±0.5 LSB | extracted core | 0.0062 | 0.0051 | 0.0039 | met |
+| idle current (`channel.idle_ua`) | 20 µA at typical | extracted core | 14.4 | | | met |
+| read kick, early and late bin (`channel.read_kick_mv`, `read_kick_late_mv`) | reported | extracted core | 0.648, 0.435 mV | | | reported |
+| trim resolution (`trim.lsb_pct`) | ≤ 1.2 % | extracted core | 1.14 | 1.13 | 1.14 | met |
+| bin boundary, 30 samples (`boundary.offset_ps`) | σ ≤ 16.7 ps | extracted core | σ 13.1 | | | met |
+| bin matching, 30 samples (`matching.step_diff_pct`) | \|mean\| + 3σ ≤ 5 % | extracted core | 3.97 | | | met |
+| hold droop over 20 µs (`droop.droop_lsb`) | 0.5 LSB at fast_hot | extracted core | | | 0.031 | met |
+| energy per event (`energy.event_pj`) | 1.0 pJ at typical | extracted core | 1.055 | | | not met, pending |
+| Vs buffer phase margin (`vs_buffer.phase_margin_deg`) | ≥ 60° | extracted core | 74.9 | 77.1 | 73.0 | met |
+| model against transistors (`model.step_error_pct`) | ±2 % | model | 0.024 | 0.029 | -0.047 | met |
+| INL over 128 counts, model (`model.inl_lsb`) | ±1 LSB | model | 0.040 | 0.041 | 0.040 | stretch, met |
+| search against its reference (`logic.mismatches`, `logic.searches`) | 0, ≥ 64 | RTL | 0, 64 | | | met |
+| unknown outputs after reset, Icarus (`logic.unknown_outputs`) | 0 | RTL | 0 | | | met |
+| flow: violations, setup and hold slack, derate | 0, ≥ 0, ≥ 0 ns, ≥ 5 % | routed logic | 0, 2.985, 0.185 ns, 5 % | | | met |
 
 In the source column, *extracted core* means the channel or slice with
 the latch, both counters and both followers simulated from their extracted
