@@ -28,7 +28,8 @@ WINDOW = PERIOD / 2 - 2 * CLEARANCE
 # threshold, 16 to 20 ns after a firing at the corners.  A SPAD cannot fire
 # again before that, so no firing is scheduled within DEAD_TIME of the last
 # one and every firing is an event.  1.4 firings a window on average, less
-# those in the dead time, give a mean event interval of 40 ns (25 MHz).
+# those in the dead time, give a mean event interval of 40 ns (25 MHz) over
+# a long schedule; the channel's first frame averages 42 ns with its seed.
 FIRINGS_PER_WINDOW = 1.4
 DEAD_TIME = 22.0              # ns
 
