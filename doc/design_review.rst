@@ -843,7 +843,13 @@ run.
 That run took 59 minutes and 237 CPU-minutes (235.2 user, 1.9 system, from
 the shell's own count) against the 120 CPU-minutes of a 2-core CI machine.
 The channel's four convergence runs shared the machine with it for its
-first 45 minutes.  @@QUIET@@  The time of each testbench in the 50effec
+first 45 minutes.  A clean clone of 36597d9, with the same code and
+nothing else on the machine, took 52 minutes and 238 CPU-minutes (236.3
+user, 1.8 system) for the same counts, so the machine's speed set that
+day's figure, not the load: its channel runs took 44 CPU-minutes each,
+where the b8a61ae run took 27 for as many time points.  The sign-off stays
+over 120 CPU-minutes and each channel run over 25 minutes, and both stand
+on the pending list as ci_cpu_time.  The time of each testbench in the 50effec
 run is listed below, from the start of each run to its log's last line,
 with the time points (rejected ones included) and Newton iterations that
 its runs' ``rusage all`` blocks report.  Each run is one ngspice thread,
@@ -1006,7 +1012,7 @@ not.
      - 1,772,390
      - 5,609,293
 
-The channel's three runs take 26 % of the time points but 117 of the 213
+The channel's three runs take 26 % of the time points but 117 of the 205
 minutes spent loading device models, because the channel's matrix has
 3,395 equations.  The accepted points of the nominal run are split by
 phase below (channel testbench, same run).
@@ -1217,7 +1223,9 @@ that cover them are listed below.
        comparator's trip is interpolated instead of bisected, and the
        matching, boundary, front-end, crossing and rate schedules are
        shorter (design notes 8).
-     - Section 8: @@R29@@
+     - Section 8: 1,772,390 time points and 5,609,293 Newton iterations in
+       all, 238 CPU-minutes on a quiet clean clone (36597d9), not met
+       (pending list).
    * - R34
      - The slices left out the channel top's 6 fF from each bin to its
        follower and the comparator, so a photon-path slice at code 33
