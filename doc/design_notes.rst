@@ -596,7 +596,8 @@ configuration sets ABC_CLOCK_PERIOD_IN_PS to 20000.
 8.1 Where a channel run goes
 ----------------------------
 
-Counted with ``rusage all`` (typical, the schedule before this section),
+Counted with ``rusage all`` (typical, the decks of revision 00a47aa with
+``rusage all`` added, run on the working tree of 69f3a03),
 the channel took 158,018 time points, of which 42,707 were rejected by the
 truncation-error test, and 587,235 Newton iterations.  Loading the device
 models took 1,690 s of its 2,100 s of analysis.  Of the accepted points,
@@ -609,9 +610,10 @@ largest step.
 
 The 67 firings that fell in the SPAD's dead time cost about 90 accepted
 points each, so firing no sooner than the dead time after the last event
-took the counting frame only from 33,349 to 26,839 points.  The second
-frame, which had its own calibration in the frame testbench, now follows a
-longer read in the nominal channel run (2,582 and 7,093 points), and the
+took the counting frame only from 33,349 to 26,839 points (69f3a03).  The
+second frame, which had its own calibration in the frame testbench, now
+follows a longer read in the nominal channel run (2,582 and 7,093 points),
+and the
 corner runs stop after a short read.  The frame testbench, which repeated
 the calibration and took 26.6 minutes in the sign-off run of b8a61ae, as
 long as a channel corner, is gone.
@@ -624,8 +626,8 @@ block switches while it is meant to be idle.
 ------------------------
 
 About 27 % of the time points of every photon-path testbench are rejected
-(42,882 of 160,738 in the nominal channel run, 7,675 of 29,490 in the rate
-testbench).  They are truncation-error rejections at the edges inside the
+(42,882 of 160,738 in the nominal channel run on 69f3a03, 7,675 of 29,490
+in the rate testbench on 570adf0).  They are truncation-error rejections at the edges inside the
 latch and the select drivers, which no breakpoint announces: raising itl4
 from 10 to 30 left a 1 us rate slice unchanged to the point.  Gear
 integration cost more (28,434 against 20,911 time points on the same
@@ -713,13 +715,13 @@ Raising read pulled each bin down by about 1 mV, the channel charge that
 the follower's input device draws from the floating bin as its sink turns
 on and its source falls from about 0.6 V to about 1.1 V below the bin.
 The kick grows with the bin's level: in the nominal channel run with the
-old follower the early bin, 64 counts down, fell 1.21 mV and the late bin,
+old follower (69f3a03) the early bin, 64 counts down, fell 1.21 mV and the late bin,
 6 counts down, 0.81 mV.  The input device is now 1 um wide instead of
 2 um, which halves its channel charge: on a floating 700 fF bin at 3.0 V
 the kick went from 1.040, 1.000 and 1.123 mV to 0.562, 0.540 and 0.607 mV
 at typical, slow_cold and fast_hot (extracted follower), and the
 follower settles 18 to 20 ns later (392, 371 and 437 ns).  In the nominal
-channel run the kick is now 0.648 mV in the early bin and 0.435 mV in the
+channel run of the clean-clone sign-off of 50effec the kick is now 0.648 mV in the early bin and 0.435 mV in the
 late bin.  The early output moves by 0.46 mV between 450 ns and 620 ns
 after read rises, against 0.21 mV with the old follower, because the
 narrower device settles more slowly from its floating level.
