@@ -116,7 +116,7 @@ crossings: all
 	    > doc/crossings/table.md; exit $$status
 
 records: all
-	status=0; for record in cint reset seeds trim; do \
+	status=0; for record in cint reset seeds trim startup; do \
 	    python3 -m todrik.records $$record || status=1; done; exit $$status
 
 # ---------------------------------------------------------------- checks

@@ -1,4 +1,4 @@
-* Todrik channel testbench: calibration, Poisson counts, crossing, read, frame
+* Todrik channel testbench: power-up, calibration, Poisson counts, crossing, read, frame
 * ----------------------------------------------------------------------------
 * channel.sp                         whole channel with the trim search
 * ----------------------------------------------------------------------------
@@ -11,24 +11,29 @@
 .include $ROOT/tests/cases/channel_spad.spice
 
 * ---------------------------------------------------------------- supplies
-vdd18  vdd18 0 {vdd}
-vdd33  vdd33 0 {vdd33}
+* Both rails ramp together from 0 V with no initial condition.  Reset is
+* released startup_wait after the later rail enters its range (1.71 V and
+* 3.135 V), so the bias and Vs calibrate as they would after power-up.
+vdd18  vdd18 0 pwl(0 0 {power_ramp} {vdd})
+vdd33  vdd33 0 pwl(0 0 {power_ramp} {vdd33})
+.param in_range = {power_ramp * max(1.71 / vdd, 3.135 / vdd33)}
+.param reset_fall = {in_range + startup_wait}
 
 * ---------------------------------------------------------------- inputs
 xclocks  phi phib gating_clocks
 xfire    fire channel_fire
 xspad    spad fire spad_bench
 
-vtarget_src target_src 0 {vdd33 - 0.192}
+vtarget_src target_src 0 pwl(0 0 {power_ramp} {vdd33 - 0.192})
 rtarget     target_src vtarget 1k
 
-* pins through 1 kohm with 200 ps edges; the second reset, with cal_start
-* low, opens the second frame
-vreset  reset_src 0 pwl(0 0 {reset_rise} 0 {reset_rise + 200p} {vdd}
+* pins through 1 kohm with 200 ps edges; reset and cal_start are high from
+* power-up, and the second reset, with cal_start low, opens the second frame
+vreset  reset_src 0 pwl(0 0 {power_ramp} {vdd}
 +                       {reset_fall} {vdd} {reset_fall + 200p} 0
 +                       {frame2_reset} 0 {frame2_reset + 200p} {vdd}
 +                       {frame2_release} {vdd} {frame2_release + 200p} 0)
-vstart  start_src 0 pwl(0 {vdd} {idle_from} {vdd} {idle_from + 200p} 0)
+vstart  start_src 0 pwl(0 0 {power_ramp} {vdd} {idle_from} {vdd} {idle_from + 200p} 0)
 vread   read_src  0 pwl(0 0 {read_rise} 0 {read_rise + 200p} {vdd}
 +                       {read_fall} {vdd} {read_fall + 200p} 0)
 rreset  reset_src reset     1k

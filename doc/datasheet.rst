@@ -74,8 +74,10 @@ The channel's pins are listed below.  Digital levels are 1.8 V CMOS.
    * - reset
      - input
      - High holds both bins at vdd33 and must last at least three cycles of
-       the search clock.  It clears the trim to code 32 only while
-       cal_start is high.
+       the search clock.  After power-up it must stay high for at least
+       4 µs after both supplies are within range, so that the Vs buffer's
+       bias has settled before the first trial.  It clears the trim to
+       code 32 only while cal_start is high.
    * - cal_start
      - input
      - Must be high at the first reset after power-up, because the code
@@ -164,6 +166,14 @@ met either (pending list).
 
 6. Calibration and read
 =======================
+
+At power-up, reset must be released no sooner than the wait given for
+the reset pin.  The Vs buffer's tail bias settles about 2 µs after the
+supplies at slow_cold, and a trial made before then sees Vs rise in its
+burst and decides wrongly.  The channel testbench ramps both supplies
+from 0 V in 200 ns, holds reset and cal_start high from power-up and
+releases reset 4 µs after both supplies are within range, at every
+corner.
 
 The search runs on a clock that the receiver takes from PHI from reset
 until the search stops.  After reset release it waits for its synchroniser,

@@ -349,6 +349,85 @@ sweeps as evenly as the DAC alone, and trim.lsb_pct at fast_hot fell from
 with high passives it is now 1.111 %, against 1.23 % before (``signoff sim
 doc/crossings/crossings.toml trim --corner ff_high_passives``).
 
+4.11 Calibration soon after power-up
+------------------------------------
+
+With both supplies ramped from 0 V in 200 ns and reset released 0.1 us
+after both were in range, the channel calibrated to code 48 at slow_cold
+and 32 at fast_hot, where a settled start gives 35 and 27.  At the
+trim's 1.13 to 1.14 % a code that puts the step about 15 % high and 6 %
+high.  Typical found code 33 either way.  The channel testbench had always
+started from the DC operating point, so no run had calibrated on freshly
+ramped supplies.
+
+The Vs buffer's 60/2 um tail PMOS takes its gate from a diode that a
+0.25 uA branch of the bias pulls down from vdd18, so the tail conducts
+only 1 to 2 us after the supplies.  Until then the buffer cannot sink the
+charge that each discharge returns to Vs.  In the first trials Vs peaked
+at 0.55 to 0.70 V against 0.33 to 0.52 V in a settled start, the bin fell
+too little, and a wrong early decision cannot be undone by the later
+trials.  The bias reference itself settled in about 0.5 us.  A scratch
+testbench of the bias and the Vs path alone at code 32, not kept, put the
+tail's gate within 1 mV of its final value 2.14 us into the ramp at
+slow_cold, the latest of the three corners and the four crossing corners
+(1.27 to 1.80 us at the others).
+
+No circuit was changed.  Reset must now stay high for 4 us after both
+supplies are within range, and the channel testbench starts that way at
+every corner: both rails ramped from 0 V in 200 ns with no initial
+condition, reset and cal_start high from power-up, and the schedule
+shifted with the release.  The wait was found with ``make records``
+(``python3 -m todrik.records startup``), which runs the channel testbench
+at each wait on a schedule shifted with it and stops once the code is
+final.  The table gives the code and the largest difference of a trial's
+fall from the run at 8 us, on the circuit of revision cf69d43.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wait after both supplies are in range
+     - typical
+     - slow_cold
+     - fast_hot
+   * - 0.1 us
+     - 33, -100.2 mV
+     - 48, -158.8 mV
+     - 32, +65.6 mV
+   * - 0.5 us
+     - 33, -59.5 mV
+     - 48, -106.1 mV
+     - 27, -1.28 mV
+   * - 1.0 us
+     - 33, -1.35 mV
+     - 35, -84.6 mV
+     - 27, -0.08 mV
+   * - 1.5 us
+     - 33, -0.04 mV
+     - 35, -8.8 mV
+     - 27, -0.05 mV
+   * - 2.0 us
+     - 33, -0.03 mV
+     - 35, -0.21 mV
+     - 27, not run
+   * - 4.0 us
+     - 33, -0.01 mV
+     - 35, -0.02 mV
+     - 27, -0.07 mV
+   * - 8.0 us
+     - 33
+     - 35
+     - 27
+
+The settled codes first appear at every corner with a 1.0 us wait, but at
+slow_cold the first trial then still falls 85 mV short and reaches the
+right decision only because the settled fall, 183.8 mV, is also below
+192 mV.  Every trial is within 0.25 mV of the settled one from 2.0 us at
+slow_cold and from 1.0 us at fast_hot.  The 4 us wait is twice that at
+the slowest corner, which also covers a supply that is in range at once.
+The wait costs about 6,200 accepted time points a microsecond in the
+channel testbench, because the receiver and the search clock run during
+reset, so the nominal run grew from about 161,000 to 193,000 time points.
+
 5. Comparator, level shifter and receiver
 =========================================
 
@@ -639,7 +718,8 @@ slice), so the testbenches keep the trapezoidal rule.
 The first nominal channel run with the second frame folded in was stopped
 by its 30-minute time-out while three other testbenches ran beside it; it
 took 38 minutes of CPU for 160,738 time points.  The channel's time-out is
-60 minutes again.  The per-run CPU time moves with the machine's load by a
+90 minutes, since the power-up wait (4.11) added a fifth to its time
+points.  The per-run CPU time moves with the machine's load by a
 third or more, so the design review keeps each testbench's counts beside
 its minutes.
 

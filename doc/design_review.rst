@@ -72,7 +72,7 @@ is that of the failing case as found: serious means a binding row fails.
      - The front end blocks the SPAD while calibrating; the late bin is
        held in reset through calibration and both bins are reset at the
        end.
-     - Channel testbench with the SPAD firing from 300 ns: bin_errors
+     - Channel testbench with the SPAD firing through calibration: bin_errors
        0, 0, 0 and channel.late_at_done_mv -0.001, 0.000, -0.002 mV, met.
    * - R6
      - Reset release and cal_start are asynchronous to the search clock,

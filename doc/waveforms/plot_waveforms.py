@@ -9,7 +9,7 @@ Usage, from the project root (make waveforms runs both steps):
   python3 doc/waveforms/plot_waveforms.py TRIAL_TXT CROSSING_TXT
 
 The first form writes build/waveforms/trial_waves.sp, the channel testbench
-stopped at 1.3 us with the comparator's nodes written out, and
+stopped 1.2 us after reset release with the comparator's nodes written out, and
 build/waveforms/crossing_waves.sp, the crossing testbench with its clocks,
 event, selects, discharge and bins written out.  The second form plots the
 files that those two decks write.
@@ -38,8 +38,10 @@ def read(path, names):
 
 
 def calibration_trial(path):
+    # the trial deck stops 1.2 us after reset release
     time, wave = read(path, TRIAL)
-    window = (time > 120) & (time < 1160)
+    time = time - (time[-1] - 1200.0)
+    window = (time > 15) & (time < 1055)
     figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
 
     axes[0].plot(time[window], wave["autozero"][window], label="autozero")
@@ -56,7 +58,7 @@ def calibration_trial(path):
     axes[2].plot(time[window], wave["p"][window], label="coupling node, bin side")
     axes[2].plot(time[window], wave["m"][window], label="coupling node, target side")
     axes[2].set_ylabel("V")
-    axes[2].set_xlabel("time (ns)")
+    axes[2].set_xlabel("time from reset release (ns)")
     axes[2].legend(loc="upper right", fontsize=8)
 
     figure.suptitle("First calibration trial, code 32, typical (drawn latch, counters and followers)", fontsize=10)
@@ -111,7 +113,8 @@ def write_decks(folder="build/waveforms"):
     analysis = "tran 0.5n $&short_stop 0 0.5n"
     if analysis not in channel[start:end]:
         raise SystemExit("benches/channel.sp no longer has the analysis this script shortens")
-    control = (f".control\nsave {nodes}\ntran 0.5n 1.3u 0 0.5n\n"
+    control = (f".csparam trial_stop={{reset_fall + 1.2u}}\n"
+               f".control\nsave {nodes}\ntran 0.5n $&trial_stop 0 0.5n\n"
                f"wrdata trial.txt {nodes}\necho \"trial_written = 1\"\n")
     trial = channel[:start] + control + channel[end:]
     with open(os.path.join(folder, "trial_waves.sp"), "w") as handle:

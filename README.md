@@ -39,7 +39,7 @@ The channel's pins are listed below. Digital levels are 1.8 V CMOS.
 | spad | input | SPAD anode, 0 to 1.5 V; an event starts near 0.78 V and the input re-arms below about 0.59 V |
 | phi, phib | input | gating clocks, 50 MHz, 0.8 V common mode, ±100 mV each, through 50 Ω |
 | vtarget | input | calibration target, vdd33 − 192 mV, through 1 kΩ |
-| reset | input | high holds both bins at vdd33 and must last at least three cycles of the search clock; clears the trim to code 32 only while cal_start is high |
+| reset | input | high holds both bins at vdd33 and must last at least three cycles of the search clock; after power-up it must stay high for at least 4 µs after both supplies are within range, so that the Vs buffer's bias has settled before the first trial; clears the trim to code 32 only while cal_start is high |
 | cal_start | input | must be high at the first reset after power-up, because code and cal_done have no defined state before a calibration; sampled once through a two-flop synchroniser after reset release, high starts a calibration, low keeps the trim, and later changes are ignored until the next reset |
 | read | input | high biases both followers and blocks new SPAD events |
 | out_early, out_late | output | follower outputs, about 1.0 to 2.4 V, each into 500 fF |
@@ -130,7 +130,7 @@ runs the whole channel and `make check` runs the tests:
 | `make check` | builds everything, runs the Python tests, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/` (this is what CI runs) and prints the time, time points and Newton iterations of each testbench |
 | `make convergence` | runs each testbench at typical as committed and with half its largest step and a third of its reltol, the channel also at one forced code, and tabulates the figures (outside CI) |
 | `make crossings` | runs each block's shortest testbenches at the crossings of the specified ranges, `doc/crossings/crossings.toml` (outside CI) |
-| `make records` | the review's one-off runs: trim with Cint scaled by 0.8 and 1.25, reset released either side of a clock crossing, a second 30-seed matching set and the full 64-code trim transient (outside CI) |
+| `make records` | the review's one-off runs: trim with Cint scaled by 0.8 and 1.25, reset released either side of a clock crossing, a second 30-seed matching set, the full 64-code trim transient and the calibration after power-up at several reset waits (outside CI) |
 | `make datasheet RUN="..."` | redraws the datasheet's curves and tables from the folders of the last `signoff run signoff/todrik.toml` (needs matplotlib) |
 
 `.ci/run` installs the Python packages of `requirements.txt`, calls
