@@ -199,8 +199,8 @@ trial takes 40 cycles, as below.
 
 After the sixth trial both bins are held in reset while the comparator is
 switched off, and then both bins are released, spad_block falls and
-cal_done rises.  Calibration takes 5.12 µs from reset release at every
-corner.  The search clock then stops, so the channel has
+cal_done rises.  Calibration takes 5.10 to 5.11 µs from reset release at
+the three corners.  The search clock then stops, so the channel has
 no digital activity while counting.
 
 For a read, read is raised at the end of the count window.  It blocks new
@@ -208,8 +208,8 @@ events and biases the followers, which settle within 1 mV in 437 ns at
 fast_hot into 500 fF.  As a follower's sink turns on, its input device
 draws its channel charge from the floating bin, so raising read lowers
 both bins once, by more in a fuller bin.  In the nominal channel run this
-read kick is 0.648 mV in the early bin (64 counts) and 0.435 mV in the late bin
-(6 counts), and the early output then moves by 0.46 mV over the rest
+read kick is 0.652 mV in the early bin (64 counts) and 0.439 mV in the late bin
+(6 counts), and the early output then moves by 0.53 mV over the rest
 of a 620 ns read with the SPAD firing.  The bins hold for 20 µs with
 0.031 LSB of droop at fast_hot.  A new frame is a reset with cal_start low,
 which keeps the trim.
@@ -409,7 +409,7 @@ its schematic in netgen.
 ========
 
 Every figure of sections 5 to 10 comes from ``.ci/run`` on a clean clone of
-revision 50effec, beside the shared folder and with an empty home folder,
+revision 44bd37c, beside the shared folder and with an empty home folder,
 on the 8-core development machine.  That run ended SIGNOFF OPEN for the
 channel and the latch and SIGNOFF PASS for the counter and the follower,
 with every failing row on the pending list.  The curves and the

@@ -354,11 +354,11 @@ doc/crossings/crossings.toml trim --corner ff_high_passives``).
 
 With both supplies ramped from 0 V in 200 ns and reset released 0.1 us
 after both were in range, the channel calibrated to code 48 at slow_cold
-and 32 at fast_hot, where a settled start gives 35 and 27.  At the
-trim's 1.13 to 1.14 % a code that puts the step about 15 % high and 6 %
-high.  Typical found code 33 either way.  The channel testbench had always
-started from the DC operating point, so no run had calibrated on freshly
-ramped supplies.
+and 32 at fast_hot, where a settled start gives 35 and 27.  At the trim's
+1.13 to 1.14 % a code, those codes give a step about 15 % and 6 % above
+the calibrated one.  Typical found code 33 either way.  The channel
+testbench had always started from the DC operating point, so no run had
+calibrated on freshly ramped supplies.
 
 The Vs buffer's 60/2 um tail PMOS takes its gate from a diode that a
 0.25 uA branch of the bias pulls down from vdd18, so the tail conducts
@@ -369,8 +369,8 @@ too little, and a wrong early decision cannot be undone by the later
 trials.  The bias reference itself settled in about 0.5 us.  A scratch
 testbench of the bias and the Vs path alone at code 32, not kept, put the
 tail's gate within 1 mV of its final value 2.14 us into the ramp at
-slow_cold, the latest of the three corners and the four crossing corners
-(1.27 to 1.80 us at the others).
+slow_cold, the latest among the three corners and the four crossing
+corners (1.27 to 1.80 us at the others).
 
 No circuit was changed.  Reset must now stay high for 4 us after both
 supplies are within range, and the channel testbench starts that way at
@@ -380,7 +380,7 @@ shifted with the release.  The wait was found with ``make records``
 (``python3 -m todrik.records startup``), which runs the channel testbench
 at each wait on a schedule shifted with it and stops once the code is
 final.  The table gives the code and the largest difference of a trial's
-fall from the run at 8 us, on the circuit of revision cf69d43.
+fall from the run at 8 us, from runs of revision 44bd37c.
 
 .. list-table::
    :header-rows: 1
@@ -408,7 +408,7 @@ fall from the run at 8 us, on the circuit of revision cf69d43.
    * - 2.0 us
      - 33, -0.03 mV
      - 35, -0.21 mV
-     - 27, not run
+     - 27, -0.09 mV
    * - 4.0 us
      - 33, -0.01 mV
      - 35, -0.02 mV
@@ -426,7 +426,8 @@ slow_cold and from 1.0 us at fast_hot.  The 4 us wait is twice that at
 the slowest corner, which also covers a supply that is in range at once.
 The wait costs about 6,200 accepted time points a microsecond in the
 channel testbench, because the receiver and the search clock run during
-reset, so the nominal run grew from about 161,000 to 193,000 time points.
+reset, so the nominal run grew from 160,845 time points (50effec) to
+193,127 (typical run of 44bd37c).
 
 5. Comparator, level shifter and receiver
 =========================================

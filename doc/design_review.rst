@@ -847,10 +847,11 @@ first 45 minutes.  A clean clone of 36597d9, with the same code and
 nothing else on the machine, took 52 minutes and 238 CPU-minutes (236.3
 user, 1.8 system) for the same counts, so the machine's speed set that
 day's figure, not the load: its channel runs took 44 CPU-minutes each,
-where the b8a61ae run took 27 for as many time points.  The sign-off stays
-over 120 CPU-minutes and each channel run over 25 minutes, and both stand
-on the pending list as ci_cpu_time.  The time of each testbench in the 50effec
-run is listed below, from the start of each run to its log's last line,
+where the b8a61ae run took 27 for as many time points.  Those runs were
+over 120 CPU-minutes and each channel run over 25 minutes.  The clean
+clone of 44bd37c took 99.8 CPU-minutes for 5 % more time points on a
+faster day, so ci_cpu_time stays on the pending list with its counts.
+The time of each testbench in the 50effec run is listed below, from the start of each run to its log's last line,
 with the time points (rejected ones included) and Newton iterations that
 its runs' ``rusage all`` blocks report.  Each run is one ngspice thread,
 so its minutes are close to its CPU time where it did not wait for a
@@ -1176,7 +1177,8 @@ that the sign-off applies to a copy of the project, and each is caught.
 
 The landed channel was run again with every testbench's time points and
 Newton iterations counted, and its slices and its read were compared with
-the whole channel.  Five findings came back.  Their fixes and the runs
+the whole channel.  Five findings came back, and a start from zero
+supplies gave a sixth (R36, design notes 4.11).  Their fixes and the runs
 that cover them are listed below.
 
 .. list-table::
@@ -1248,3 +1250,9 @@ that cover them are listed below.
      - channel.read_kick_mv 0.648 mV and read_kick_late_mv 0.435 mV at
        typical (1.209 and 0.808 mV with the old follower), read_drift_mv
        0.462 mV (section 8 run); follower_settling 392, 371 and 437 ns.
+   * - R36
+     - Reset released 0.1 us after power-up gave codes 48 and 32 at
+       slow_cold and fast_hot before the Vs buffer's bias settled.
+     - serious
+     - Reset held 4 us after the supplies.
+     - Channel testbench from 0 V (44bd37c): codes 33, 35, 27.

@@ -54,7 +54,7 @@ at the three corners with its source and status, the model with its
 parameters, the timing of calibration and read, the search logic's checks
 and the curves.  The main rows are summarised below.  They come from
 `signoff run signoff/todrik.toml`, the check that CI makes, run by
-`.ci/run` on a clean clone of revision 50effec.  The run ended SIGNOFF
+`.ci/run` on a clean clone of revision 44bd37c.  The run ended SIGNOFF
 OPEN: every failing row is on `signoff/pending` with its three recorded
 attempts.
 
@@ -62,9 +62,9 @@ attempts.
 |---|---|---|---|---|---|---|
 | bin errors, whole channel (`channel.bin_errors`) | 0 | extracted core | 0 | 0 | 0 | met |
 | calibrated step (`channel.step_mv`) | 5.76 to 6.24 mV | extracted core | 6.001 | 5.949 | 5.993 | met |
-| DNL over 64 counts (`channel.dnl_lsb`) | ±0.5 LSB | extracted core | 0.0062 | 0.0051 | 0.0039 | met |
+| DNL over 64 counts (`channel.dnl_lsb`) | ±0.5 LSB | extracted core | 0.0058 | 0.0051 | 0.0040 | met |
 | idle current (`channel.idle_ua`) | 20 µA at typical | extracted core | 14.4 | | | met |
-| read kick, early and late bin (`channel.read_kick_mv`, `read_kick_late_mv`) | reported | extracted core | 0.648, 0.435 mV | | | reported |
+| read kick, early and late bin (`channel.read_kick_mv`, `read_kick_late_mv`) | reported | extracted core | 0.652, 0.439 mV | | | reported |
 | trim resolution (`trim.lsb_pct`) | ≤ 1.2 % | extracted core | 1.14 | 1.13 | 1.14 | met |
 | bin boundary, 30 samples (`boundary.offset_ps`) | σ ≤ 16.7 ps | extracted core | σ 13.1 | | | met |
 | bin matching, 30 samples (`matching.step_diff_pct`) | \|mean\| + 3σ ≤ 5 % | extracted core | 3.97 | | | met |
