@@ -607,6 +607,17 @@ the first sample was run refined.  The offset itself is not converged to
 1 ps, and a 5 ps step would cost twice the CPU time that the plan gives the
 testbench.  It stays open.
 
+6.9 Start-up runs on one schedule
+---------------------------------
+
+The first runs of the start-up record (4.11) kept the committed schedule
+at every wait.  With reset released later, the first frame's firings fell
+inside the trials.  The blocked firings moved the
+sixth trial's fall by up to 0.25 mV, and at typical the code flipped to
+32 with a 4 us wait.  With a 10 us wait cal_start fell before reset was
+released, so no calibration ran.  The record now shifts the whole
+schedule with each wait, as the channel testbench does.
+
 7. Model, search logic and flow
 ===============================
 

@@ -27,7 +27,6 @@ FOLDER = "build/records"
 CORNERS = "typical,slow_cold,fast_hot"
 CORNER_NAMES = tuple(" " + corner for corner in CORNERS.split(","))
 
-SCHEDULE = "tests/cases/channel_spad.spice"
 RELEASE = ".param reset_fall = {in_range + startup_wait}"
 
 # PHI rises through PHIB at 0.1875 ns + k * 20 ns; reset falls in 200 ps
@@ -82,11 +81,9 @@ def reset():
     with open("benches/channel.sp") as handle:
         deck = handle.read()
     # the first PHI rise at or after the schedule's own release
-    with open(SCHEDULE) as handle:
-        wait = re.search(r"startup_wait=([0-9.]+)n", handle.read())
-    if not wait or RELEASE not in deck:
-        raise SystemExit("records: no start-up wait in the schedule or no release in the channel deck")
-    nominal = TYPICAL_IN_RANGE + float(wait.group(1))
+    if RELEASE not in deck:
+        raise SystemExit("records: no release in the channel deck")
+    nominal = TYPICAL_IN_RANGE + load_schedules().CHANNEL["startup_wait"]
     crossing = PHI_RISE + PERIOD * math.ceil((nominal - PHI_RISE) / PERIOD)
     for name, offset in RESET_OFFSETS.items():
         text = deck.replace(RELEASE, f".param reset_fall = {crossing + offset:.4f}n")
@@ -119,48 +116,39 @@ def trim():
 # ---------------------------------------------------------------- start-up
 STARTUP_WAITS = (100, 500, 1000, 1500, 2000, 4000, 8000)     # ns after both rails are in range
 SCHEDULE_INCLUDE = ".include $ROOT/tests/cases/channel_spad.spice"
+IDLE_SECTION = "* ---------------------------------------------------------------- idle current"
+ANALYSIS = re.compile(r"^if nominal > 0\.5\n  tran .*?^end\n", re.MULTILINE | re.DOTALL)
 
 # The channel testbench at another wait, on its own schedule shifted with
-# the release, stopped once the code is final (about 5.12 us after
-# release).  Each trial reports the early bin's fall and the highest Vs
-# while its burst runs.
-STARTUP_CONTROL = """.csparam cal_stop={reset_fall + 5.3u}
-.control
-save v(xdut.vcap_early) v(xdut.autozero) v(xdut.strobe) v(reset) v(cal_done)
-+    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-+    v(xdut.vs) v(xdut.xvs_path.vsref) v(xdut.xbias.pgate) v(xdut.xvs_path.xvs.pbias)
+# the release, keeps its own calibration figures and stops once the code
+# is read.  Each trial also reports the highest Vs while its burst runs.
+STARTUP_STOP = ".csparam cal_stop={idle_to + 1n}\n"
+STARTUP_ANALYSIS = """save v(xdut.vs) v(xdut.xvs_path.vsref) v(xdut.xbias.pgate) v(xdut.xvs_path.xvs.pbias)
 tran 0.5n $&cal_stop 0 0.5n
-
-meas tran t_release when v(reset)=0.9 fall=1
-meas tran t_done when v(cal_done)=0.9 rise=1
-let cal_time_us = (t_done - t_release) * 1e6
-echo "cal_time_us = $&cal_time_us"
-
-foreach trial 1 2 3 4 5 6
+"""
+STARTUP_END = """foreach trial 1 2 3 4 5 6
   meas tran zero_at when v(xdut.autozero)=0.9 fall=$trial
   meas tran strobe_at when v(xdut.strobe)=0.9 rise=$trial
-  meas tran bin_zero find v(xdut.vcap_early) at=zero_at
-  meas tran bin_strobe find v(xdut.vcap_early) at=strobe_at
   meas tran vs_high max v(xdut.vs) from=zero_at to=strobe_at
-  let trial_fall = (bin_zero - bin_strobe) * 1000
-  echo "trial_fall_mv_$trial = $&trial_fall"
   echo "trial_vs_max_v_$trial = $&vs_high"
 end
-
-let code_at = cal_stop - 1n
-meas tran c0 find v(code0) at=$&code_at
-meas tran c1 find v(code1) at=$&code_at
-meas tran c2 find v(code2) at=$&code_at
-meas tran c3 find v(code3) at=$&code_at
-meas tran c4 find v(code4) at=$&code_at
-meas tran c5 find v(code5) at=$&code_at
-let code = (c0 gt 0.9) + 2 * (c1 gt 0.9) + 4 * (c2 gt 0.9) + 8 * (c3 gt 0.9) + 16 * (c4 gt 0.9) + 32 * (c5 gt 0.9)
-echo "code = $&code"
 
 wrdata startup.txt v(xdut.vs) v(xdut.xvs_path.vsref) v(xdut.xbias.pgate) v(xdut.xvs_path.xvs.pbias)
 rusage all
 .endc
 """
+
+
+def startup_deck(deck, schedule):
+    """The channel deck on another schedule, cut after the code is read."""
+    control, idle = deck.find(".control"), deck.find(IDLE_SECTION)
+    end = deck.find(".endc")
+    if SCHEDULE_INCLUDE not in deck or min(control, idle, end) < 0 or not ANALYSIS.search(deck):
+        raise SystemExit("records: the channel deck no longer has the schedule, analysis "
+                         "and sections that the start-up run cuts")
+    head = deck[:control].replace(SCHEDULE_INCLUDE, f".include $ROOT/{schedule}")
+    calibration = ANALYSIS.sub(lambda _: STARTUP_ANALYSIS, deck[control:idle], count=1)
+    return head + STARTUP_STOP + calibration + STARTUP_END + deck[end + len(".endc"):]
 
 
 def load_schedules():
@@ -175,9 +163,6 @@ def startup_decks(waits):
     schedules = load_schedules()
     with open("benches/channel.sp") as handle:
         deck = handle.read()
-    start, end = deck.find(".csparam"), deck.find(".endc")
-    if SCHEDULE_INCLUDE not in deck or start < 0 or end < 0:
-        raise SystemExit("records: the channel deck no longer has the schedule and control this run replaces")
     entries = [f'include = "{CONFIG}"\n']
     names = []
     for wait in waits:
@@ -186,10 +171,9 @@ def startup_decks(waits):
         os.makedirs(folder, exist_ok=True)
         firings, params, stops = schedules.channel_schedule(float(wait))
         schedules.write("channel", firings, params, extra=stops, folder=folder)
-        text = deck[:start].replace(SCHEDULE_INCLUDE, f".include $ROOT/{folder}/channel_spad.spice")
         path = os.path.join(folder, "channel.sp")
         with open(path, "w") as handle:
-            handle.write(text + STARTUP_CONTROL + deck[end + len(".endc"):])
+            handle.write(startup_deck(deck, os.path.join(folder, "channel_spad.spice")))
         entries.append(f'[[bench]]\nname = "{name}"\ndeck = "{path}"\nminutes = 60\n')
         names.append(name)
     with open(os.path.join(FOLDER, "startup.toml"), "w") as handle:
