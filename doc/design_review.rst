@@ -453,140 +453,140 @@ The figures, both values and the verdict are listed below.
      - +0
      - 0
      - converged
-     - fe249f2
+     - 44bd37c
    * - channel.code_change
      - 0
      - 0
      - +0
      - 0
      - converged
-     - fe249f2
+     - 44bd37c
    * - channel.dnl_lsb
-     - 0.00617562
-     - 0.0050188
-     - -0.00116
+     - 0.00579436
+     - 0.00502524
+     - -0.000769
      - 0.05
      - reported (codes apart)
-     - fe249f2
+     - 44bd37c
    * - channel.frame2_step_mv
-     - 5.98949
-     - 5.93873
-     - -0.0508
+     - 5.98962
+     - 5.93869
+     - -0.0509
      - 0.024
      - reported (codes apart)
-     - fe249f2
+     - 44bd37c
    * - channel.idle_ua
-     - 14.3747
-     - 14.3716
+     - 14.3931
+     - 14.39
      - -0.0031
      - 2
      - converged
-     - fe249f2
+     - 44bd37c
    * - channel.late_at_done_mv
      - -0.001
      - -0.001
      - +0
      - 0.1
      - converged
-     - fe249f2
+     - 44bd37c
    * - channel.read_drift_mv
-     - 0.462
-     - 0.436
-     - -0.026
+     - 0.527
+     - 0.497
+     - -0.03
      - 0.1
      - converged
-     - fe249f2
+     - 44bd37c
    * - channel.step_mv
-     - 6.00078
-     - 5.95052
+     - 6.00092
+     - 5.95059
      - -0.0503
      - 0.018
      - reported (codes apart)
-     - fe249f2
+     - 44bd37c
    * - channel.step_pretrim_mv
-     - 5.92072
-     - 5.93791
-     - +0.0172
+     - 5.92028
+     - 5.93809
+     - +0.0178
      - 0.01776
-     - converged
-     - fe249f2
+     - NOT CONVERGED
+     - 44bd37c
    * - channel.code
      - 33
      - 32
      - -1
      - 1
-     - converged (trial 6 margin -0.507 mV, shift +0.571 mV)
-     - fe249f2
+     - converged (trial 6 margin -0.495 mV, shift +0.569 mV)
+     - 44bd37c
    * - channel.trial_fall_mv_6 margin
-     - -0.507
-     - 0.064
-     - +0.571
+     - -0.495
+     - 0.074
+     - +0.569
      - 
      - reported
-     - fe249f2
+     - 44bd37c
    * - channel.bin_errors (code 33 forced)
      - 0
      - 0
      - +0
      - 0
      - converged
-     - fe249f2
+     - 44bd37c
    * - channel.code_change (code 33 forced)
      - 0
      - 0
      - +0
      - 0
      - converged
-     - fe249f2
+     - 44bd37c
    * - channel.dnl_lsb (code 33 forced)
-     - 0.00620154
-     - 0.00495718
-     - -0.00124
+     - 0.00587562
+     - 0.00496332
+     - -0.000912
      - 0.05
      - converged
-     - fe249f2
+     - 44bd37c
    * - channel.frame2_step_mv (code 33 forced)
-     - 5.98966
-     - 6.00553
-     - +0.0159
+     - 5.9892
+     - 6.00555
+     - +0.0164
      - 0.024
      - converged
-     - fe249f2
+     - 44bd37c
    * - channel.idle_ua (code 33 forced)
-     - 14.3751
-     - 14.3716
-     - -0.0035
+     - 14.393
+     - 14.3908
+     - -0.0022
      - 2
      - converged
-     - fe249f2
+     - 44bd37c
    * - channel.late_at_done_mv (code 33 forced)
      - -0.001
      - -0.001
      - +0
      - 0.1
      - converged
-     - fe249f2
+     - 44bd37c
    * - channel.read_drift_mv (code 33 forced)
-     - 0.464
-     - 0.473
-     - +0.009
+     - 0.529
+     - 0.539
+     - +0.01
      - 0.1
      - converged
-     - fe249f2
+     - 44bd37c
    * - channel.step_mv (code 33 forced)
-     - 6.00092
-     - 6.01733
-     - +0.0164
+     - 6.00087
+     - 6.0174
+     - +0.0165
      - 0.018
      - converged
-     - fe249f2
+     - 44bd37c
    * - channel.step_pretrim_mv (code 33 forced)
-     - 5.98428
-     - 6.00203
-     - +0.0178
+     - 5.98472
+     - 6.00228
+     - +0.0176
      - 0.01795
      - converged
-     - fe249f2
+     - 44bd37c
    * - rate.burst_error_pct
      - -0.00594777
      - -0.0313308
@@ -760,12 +760,15 @@ Rows marked "reported (codes apart)" are the channel's figures that
 follow from its calibrated code, which a refinement can move by one
 (R28).  The channel calibrated to code 33 as committed and 32 refined: the
 sixth trial, which tested code 33 in both runs, saw the early bin fall by
-191.493 mV and 192.064 mV, so it lay 0.507 mV from 192 mV and the
-refinement moved it by 0.571 mV.  Its continuous figures converged: the
-step before trim moved by 0.29 %, and with both runs forced to code 33 the
-calibrated step moved by 0.27 % and the second frame's step by 0.27 %,
-each within the 0.3 % allowed.  Both steps lie close to that limit, so
-any change of the channel's schedule or solver must run this pair again.
+191.505 mV and 192.074 mV, so it lay 0.495 mV from 192 mV and the
+refinement moved it by 0.569 mV.  With both runs forced to code 33 the
+calibrated step moved by 0.27 %, the second frame's step by 0.27 % and
+the step before trim by 0.29 %, each within the 0.3 % allowed.  In the
+runs that calibrated, the step before trim moved by 0.301 % (0.0178 mV
+against 0.01776 mV), so it is not converged and stands on the pending
+list.  Every trial's fall moved by 0.47 to 0.60 mV, about 0.3 %, so these
+steps sit on the limit and any change of the channel's schedule or solver
+must run this pair again.
 
 The rate testbench runs at reltol 1e-4, because at 3e-4 its steps moved by
 0.39 % and its errors by 0.08 and 0.07 % against the 0.05 % allowed.  The
@@ -1208,10 +1211,10 @@ that cover them are listed below.
        trim and the step of both runs forced to one code.  Their codes may
        differ by one where the trial that decided apart lay within the
        refinement's shift of 192 mV, and the table gives that margin.
-     - ``make convergence`` on the channel (section 5): codes 33 and 32, the
-       sixth trial 0.507 mV from 192 mV against a shift of 0.571 mV; step
-       before trim 0.29 % apart and step at the forced code 33 0.27 %
-       apart, within 0.3 %, converged.
+     - ``make convergence`` on the channel of 44bd37c (section 5): codes 33
+       and 32, the sixth trial 0.495 mV from 192 mV against a shift of
+       0.569 mV; step at the forced code 33 0.27 % apart, converged; step
+       before trim 0.301 % apart, not converged (pending list).
    * - R29
      - Clean-clone sign-off runs took 143 to 201.5 CPU-minutes on quiet
        days and 332 on a loaded one, against the 120 CPU-minutes that a
