@@ -851,9 +851,12 @@ nothing else on the machine, took 52 minutes and 238 CPU-minutes (236.3
 user, 1.8 system) for the same counts, so the machine's speed set that
 day's figure, not the load: its channel runs took 44 CPU-minutes each,
 where the b8a61ae run took 27 for as many time points.  Those runs were
-over 120 CPU-minutes and each channel run over 25 minutes.  The clean
-clone of 44bd37c took 99.8 CPU-minutes for 5 % more time points on a
-faster day, so ci_cpu_time stays on the pending list with its counts.
+over 120 CPU-minutes and each channel run over 25 minutes.  Clean clones
+of 44bd37c and 9d81709, with nothing else running, took 99.8 and 88.3
+CPU-minutes (22.4 and 20.0 minutes) for 5 % more time points, with each
+channel run under 20 minutes, so the limits held on those runs.  The
+machine ran a channel time point in 5 to 6 ms there against 10 to 17 ms
+before, so a slower day can still take the sign-off past 120 minutes.
 The time of each testbench in the 50effec run is listed below, from the start of each run to its log's last line,
 with the time points (rejected ones included) and Newton iterations that
 its runs' ``rusage all`` blocks report.  Each run is one ngspice thread,
@@ -1229,8 +1232,10 @@ that cover them are listed below.
        matching, boundary, front-end, crossing and rate schedules are
        shorter (design notes 8).
      - Section 8: 1,772,390 time points and 5,609,293 Newton iterations in
-       all, 238 CPU-minutes on a quiet clean clone (36597d9), not met
-       (pending list).
+       all, 238 CPU-minutes on a quiet clean clone (36597d9), not met.
+       Clean clones of 44bd37c and 9d81709, with 1,867,297 time points,
+       took 99.8 and 88.3 CPU-minutes, each channel run under 20
+       minutes, met on those runs.
    * - R34
      - The slices left out the channel top's 6 fF from each bin to its
        follower and the comparator, so a photon-path slice at code 33
