@@ -134,9 +134,9 @@ echo "out_early_v = $&out_early_end"
 echo "out_late_v = $&out_late_end"
 
 * ---------------------------------------------------------------- nominal run only
-* The kick is the bins' fall from just before read rises to after the
-* followers have settled (under 450 ns); the drift is the early output's
-* over the rest of the read, with the SPAD firing.
+* The kick is the bins' fall from just before read rises to 450 ns after
+* it.  The drift is the early output's move over the rest of the read, with
+* the SPAD firing.
 if nominal > 0.5
   let before_read = read_rise - 1n
   let read_settled = read_rise + 450n

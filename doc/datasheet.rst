@@ -20,8 +20,11 @@ was discharged to Vs, so each count lowers the bin by
 
 which is 6.0 mV at the calibrated Vs.  At start-up a successive-approximation
 search sets Vs with a 6-bit trim, so that 32 calibration injects lower the
-early bin by 192 mV.  The step then holds within ±4 % over process, supply
-and temperature, whatever the parasitic capacitance of Cp turns out to be.
+early bin by 192 mV.  The step holds within ±4 % at the process, supply
+and temperature at which the calibration ran, whatever the parasitic
+capacitance of Cp turns out to be.  The code does not follow a later change
+of vdd18 or temperature, so such a change needs a new calibration (a reset
+with cal_start high).
 Both bins are read through source followers.
 
 The latch, the counter (one cell, placed twice) and the follower are drawn
@@ -67,7 +70,8 @@ The channel's pins are listed below.  Digital levels are 1.8 V CMOS.
        re-arms below about 0.59 V.
    * - phi, phib
      - input
-     - Gating clocks, 50 MHz, 0.8 V common mode, ±100 mV each, through 50 Ω.
+     - Gating clocks, 50 MHz, 0.8 V common mode, ±50 mV each (200 mV
+       peak-to-peak differential), through 50 Ω.
    * - vtarget
      - input
      - Calibration target, vdd33 − 192 mV, through 1 kΩ.
@@ -204,15 +208,21 @@ the three corners.  The search clock then stops, so the channel has
 no digital activity while counting.
 
 For a read, read is raised at the end of the count window.  It blocks new
-events and biases the followers, which settle within 1 mV in 437 ns at
-fast_hot into 500 fF.  As a follower's sink turns on, its input device
-draws its channel charge from the floating bin, so raising read lowers
-both bins once, by more in a fuller bin.  In the nominal channel run this
-read kick is 0.652 mV in the early bin (64 counts) and 0.439 mV in the late bin
-(6 counts), and the early output then moves by 0.53 mV over the rest
-of a 620 ns read with the SPAD firing.  The bins hold for 20 µs with
-0.031 LSB of droop at fast_hot.  A new frame is a reset with cal_start low,
-which keeps the trim.
+events and biases the followers.  While read is low a follower has no
+sink, so its output stays near the level it had with the bin at reset.
+When read rises, the sink pulls the output down at its bias current into
+the 500 fF load, so the settling time grows with the bin's fall since
+reset.  The follower testbench holds each bin with a source from the
+operating point on, so its outputs start close to their final values and
+settle within 1 mV in 371 to 437 ns.  That figure holds only for a bin
+that has not fallen since reset.  As a follower's sink turns on, its input
+device draws its channel charge from the floating bin, so raising read
+lowers both bins once, by more in a fuller bin.  In the nominal channel
+run this read kick is 0.652 mV in the early bin (64 counts) and 0.439 mV
+in the late bin (6 counts), and the early output moves by 0.53 mV from
+450 ns after read rises to the end of a 620 ns read with the SPAD firing.
+The bins hold for 20 µs with 0.031 LSB of droop at fast_hot.  A new frame
+is a reset with cal_start low, which keeps the trim.
 
 7. Model
 ========

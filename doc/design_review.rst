@@ -1264,3 +1264,10 @@ that cover them are listed below.
      - serious
      - Reset held 4 us after the supplies.
      - Channel testbench from 0 V (44bd37c): codes 33, 35, 27.
+   * - R37
+     - The datasheet promised the step after later supply or temperature
+       changes, ±100 mV clock legs and 437 ns read settling taken from
+       bins held by sources.
+     - minor
+     - Documents corrected.
+     - None, documents only.

@@ -4,8 +4,9 @@ Todrik is a two-bin photon-counting pixel channel for a wearable time-domain
 fNIRS patch chip on SKY130. Each SPAD event is binned against a 50 MHz gating
 clock by a StrongARM latch and counted as a 6.0 mV charge-transfer step on one
 of two analog counters. A successive-approximation search at start-up sets the
-discharge voltage Vs of the counters, so the step holds within ±4 % whatever
-the parasitic capacitance turns out to be.
+discharge voltage Vs of the counters, so the step holds within ±4 % at the
+supply and temperature of the calibration, whatever the parasitic capacitance
+turns out to be.
 
 ## 1. Block diagram
 
@@ -37,7 +38,7 @@ The channel's pins are listed below. Digital levels are 1.8 V CMOS.
 | Pin | Direction | Function |
 |---|---|---|
 | spad | input | SPAD anode, 0 to 1.5 V; an event starts near 0.78 V and the input re-arms below about 0.59 V |
-| phi, phib | input | gating clocks, 50 MHz, 0.8 V common mode, ±100 mV each, through 50 Ω |
+| phi, phib | input | gating clocks, 50 MHz, 0.8 V common mode, ±50 mV each (200 mV peak-to-peak differential), through 50 Ω |
 | vtarget | input | calibration target, vdd33 − 192 mV, through 1 kΩ |
 | reset | input | high holds both bins at vdd33 and must last at least three cycles of the search clock; after power-up it must stay high for at least 4 µs after both supplies are within range, so that the Vs buffer's bias has settled before the first trial; clears the trim to code 32 only while cal_start is high |
 | cal_start | input | must be high at the first reset after power-up, because code and cal_done have no defined state before a calibration; sampled once through a two-flop synchroniser after reset release, high starts a calibration, low keeps the trim, and later changes are ignored until the next reset |
