@@ -419,7 +419,7 @@ its schematic in netgen.
 ========
 
 Every figure of sections 5 to 10 comes from ``.ci/run`` on a clean clone of
-revision 44bd37c, beside the shared folder and with an empty home folder,
+revision 476165c, beside the shared folder and with an empty home folder,
 on the 8-core development machine.  That run ended SIGNOFF OPEN for the
 channel and the latch and SIGNOFF PASS for the counter and the follower,
 with every failing row on the pending list.  The curves and the

@@ -857,6 +857,9 @@ CPU-minutes (22.4 and 20.0 minutes) for 5 % more time points, with each
 channel run under 20 minutes, so the limits held on those runs.  The
 machine ran a channel time point in 5 to 6 ms there against 10 to 17 ms
 before, so a slower day can still take the sign-off past 120 minutes.
+A clean clone of 476165c took 119.2 CPU-minutes (27.9 minutes) for the
+same counts, with channel runs of 22.4 to 24.4 minutes, close to both
+limits.
 The time of each testbench in the 50effec run is listed below, from the start of each run to its log's last line,
 with the time points (rejected ones included) and Newton iterations that
 its runs' ``rusage all`` blocks report.  Each run is one ngspice thread,

@@ -55,7 +55,7 @@ at the three corners with its source and status, the model with its
 parameters, the timing of calibration and read, the search logic's checks
 and the curves.  The main rows are summarised below.  They come from
 `signoff run signoff/todrik.toml`, the check that CI makes, run by
-`.ci/run` on a clean clone of revision 44bd37c.  The run ended SIGNOFF
+`.ci/run` on a clean clone of revision 476165c.  The run ended SIGNOFF
 OPEN: every failing row is on `signoff/pending` with its three recorded
 attempts.
 
