@@ -174,10 +174,10 @@ met either (pending list).
 At power-up, reset must be released no sooner than the wait given for
 the reset pin.  The Vs buffer's tail bias settles about 2 µs after the
 supplies at slow_cold, and a trial made before then sees Vs rise in its
-burst and decides wrongly (design notes 4.11, runs of 44bd37c).  The channel testbench ramps both supplies
-from 0 V in 200 ns, holds reset and cal_start high from power-up and
-releases reset 4 µs after both supplies are within range, at every
-corner.
+burst and decides wrongly (design notes 4.11, runs of 44bd37c).  The
+channel testbench ramps both supplies from 0 V in 200 ns, holds reset and
+cal_start high from power-up and releases reset 4 µs after both supplies
+are within range, at every corner.
 
 The search runs on a clock that the receiver takes from PHI from reset
 until the search stops.  After reset release it waits for its synchroniser,

@@ -818,3 +818,16 @@ late bin.  The early output moves by 0.46 mV between 450 ns and 620 ns
 after read rises, against 0.21 mV with the old follower, because the
 narrower device settles more slowly from its floating level.
 
+
+8.10 Sign-off time on a slow day
+--------------------------------
+
+Three clean clones of 476165c, 9bb163c and f4c1728, with nothing else
+running, took 119.2, 123.8 and 119.4 CPU-minutes, and their channel runs
+22.4 to 25.7 minutes.  They counted the same 1,867,297 time points and
+5,956,481 Newton iterations as the runs of 44bd37c to 3d78160, which took
+88.3 to 104.1 CPU-minutes.  A channel time point took about 8 ms against
+5 to 7 ms on those days, so the machine's speed moved the figure and the
+power-up wait (4.11) had left no margin for it.  No cut has been made.
+The sign-off time stands on the pending list until the channel's counts
+fall.

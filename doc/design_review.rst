@@ -857,11 +857,12 @@ CPU-minutes (22.4 and 20.0 minutes) for 5 % more time points, with each
 channel run under 20 minutes, so the limits held on those runs.  The
 machine ran a channel time point in 5 to 6 ms there against 10 to 17 ms
 before, so a slower day can still take the sign-off past 120 minutes.
-Clean clones of 476165c and 9bb163c took 119.2 and 123.8 CPU-minutes
-(27.9 and 29.0 minutes) for the same counts, with channel runs of 22.4 to
-25.7 minutes, so the second missed both limits and the sign-off time is
-back on the pending list.
-The time of each testbench in the 50effec run is listed below, from the start of each run to its log's last line,
+Clean clones of 476165c, 9bb163c and f4c1728 took 119.2, 123.8 and 119.4
+CPU-minutes (27.9, 29.0 and 28.3 minutes) for the same counts, with
+channel runs of 22.4 to 25.7 minutes.  The last two each had a channel
+run over 25 minutes, so the sign-off time is back on the pending list
+(design notes 8.10).  The time of each testbench in the 50effec run is
+listed below, from the start of each run to its log's last line,
 with the time points (rejected ones included) and Newton iterations that
 its runs' ``rusage all`` blocks report.  Each run is one ngspice thread,
 so its minutes are close to its CPU time where it did not wait for a
@@ -1239,9 +1240,9 @@ that cover them are listed below.
        all, 238 CPU-minutes on a quiet clean clone (36597d9), not met.
        Clean clones of 44bd37c and 9d81709, with 1,867,297 time points,
        took 99.8 and 88.3 CPU-minutes, each channel run under 20
-       minutes, met on those runs.  Clean clones of 476165c and 9bb163c
-       took 119.2 and 123.8 CPU-minutes, the second with a channel run
-       of 25.7 minutes, not met (pending list).
+       minutes, met on those runs.  Clean clones of 476165c, 9bb163c and
+       f4c1728 took 119.2, 123.8 and 119.4 CPU-minutes, with channel
+       runs up to 25.7 minutes, not met (pending list).
    * - R34
      - The slices left out the channel top's 6 fF from each bin to its
        follower and the comparator, so a photon-path slice at code 33
